@@ -1,0 +1,45 @@
+# gerfalcon-lo build and checks
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+
+LEAVES := lo_bias lo_pfd lo_cp lo_lpf lo_vco lo_lobuf lo_presc
+NETLISTS := $(LEAVES:%=$(BUILD)/%.spice)
+COSIM := $(BUILD)/lo_divider_cosim.vvp
+
+.PHONY: all netlists lock test unit signoff clean
+all: netlists $(COSIM)
+
+# main job: the whole loop at tt, N = 45
+lock: all
+	signoff sim signoff/lo_pll.toml lock --corner tt --at n=45
+
+unit:
+	tclsh tests/all.tcl
+
+# every configuration in signoff/, whole
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: all
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+test: unit signoff
+
+netlists: $(NETLISTS)
+
+# xschem leaves to SPICE subcircuits
+$(BUILD)/%.spice: xschem/%.sch | $(BUILD) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# divider logic for ngspice d_cosim (Icarus)
+$(COSIM): rtl/lo_divider_cosim.sv rtl/lo_divider.sv | $(BUILD)
+	iverilog -g2012 -Wall -s lo_divider_cosim -o $@ $^
+
+$(BUILD) $(HOME)/.xschem:
+	mkdir -p $@
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it
+and were given only the requirements and the plan. They worked cases by
+hand from the kit's model files and Liberty tables. The table keeps each
+fault they could show, what was changed, and the run that now covers it.
+Rows S1 to S3 come from a second reading of the plan and the
+specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - With a constant-gm floor and 0.5 GHz/V, no floor size met both
+       coverage rows: f(0.5 V) at ff_hot came out far above 400 MHz or
+       f(1.1 V) at ss_cold far below 500 MHz.
+     - blocks vco_low, vco_high, lock
+     - The floor comes from the fixed 10 uA ibias (about 250 MHz), the
+       V-to-I adds about 0.8 GHz/V above its threshold, and coverage is
+       budgeted 10% inside the rows at each corner.
+     - vco bench at all five corners, vctrl in 0.1 V steps (rows
+       vco_low, vco_high)
+   * - R2
+     - A constant-gm pump current spans about 50 to 210 uA over corners,
+       which makes the sampled loop unstable at ff_hot, N = 40, and slow
+       at ss_cold, N = 50.
+     - blocks lock, ripple
+     - Pump and floor both come from the 10 uA ibias pin, so ICP is
+       100 uA at every corner. The loop is to be budgeted in sampled form
+       at every corner and N.
+     - cp bench prints icp_ua at every corner; lock rows at ff_hot N = 40
+       and ss_cold N = 50; sampled-loop margins pending with the model
+       bench
+   * - R3
+     - The logic is timed at 250 MHz, but acquisition drives the VCO to
+       600 MHz and more, and d_cosim checks no setup time, so every loop
+       bench would pass while silicon miscounts.
+     - hidden in simulation
+     - A ceiling on the stage current bounds f(vdd) to 560 to 750 MHz,
+       and the bridges carry the Liberty clock-to-output per corner.
+     - vco bench prints f_max_mhz; divchain bench and the flow at half
+       the ceiling frequency are pending
+   * - R4
+     - A 250 to 500 ps reset pulse cannot be built, since gate delay
+       spreads about 2.8:1 over corners.
+     - degrades margin
+     - The budget is 200 to 600 ps, and the lock bench prints pulse_ps.
+     - lock bench at every corner (pulse_ps); the model's use of it is
+       pending
+   * - R5
+     - Planted faults on loop benches would add five loop runs each and
+       break the CI time aim.
+     - CI time
+     - No planted fault on a loop bench. A loop run ends at 100 reference
+       cycles at the most.
+     - loop run time measured at tt and given in the README; planted
+       faults pending
+   * - R6
+     - With rst_n reaching only the divider, the PFD pumps vctrl up while
+       reset is held, so the lock bench did not start from 0.8 V.
+     - blocks lock (wrong start)
+     - rst_n clears the PFD, so both sources park in dum while reset is
+       low. The lock bench refuses a run whose vctrl is not 0.8 V within
+       10 mV at release.
+     - lock bench (vctrl at release); lock from vctrl = 0 after a 5 us
+       reset is pending
+   * - R7
+     - A loop locked to the wrong N passed the pulse-only lock test, and
+       ripple read near zero on a rail.
+     - false pass
+     - Lock also needs the LO's mean frequency over the ten cycles to be
+       n x 10 MHz within 0.1% and vctrl away from both rails; ripple is
+       printed only once locked.
+     - tcltest cases in tests/cases/lock.test: wrong N, silent PFD,
+       silent dn, vctrl at either rail, missing waveform
+   * - R8
+     - A 1 us supply ramp can start a dead bias through displacement
+       current, and the ring was never started from a stalled state.
+     - false pass of start-up
+     - There is no self-biased core. The ring is released from a forced
+       stalled state at vctrl = 0 and 0.5 V beside the ramp, at both
+       temperature ends.
+     - startup bench (rows bias_startup, vco_startup)
+   * - R9
+     - Both lock rows use even P, so the prescaler never divides by 3 in
+       a loop row.
+     - untested path
+     - The model bench's loop runs at N = 49, and divchain runs odd P.
+     - pending (model and divchain benches)
+   * - R10
+     - Regular or LVT complementary pairs leave an input range hole near
+       0.6 to 0.7 V at ss, 1.62 V, -40 C, where dum stops tracking.
+     - risks lock and ripple at ss_cold
+     - The NMOS pair is native (nfet_03v3_nvt, L at least 0.5 um).
+     - buffer bench at every corner in 0.05 V steps, track_mv at
+       1.2 x ICP
+   * - R11
+     - Pump headroom budgeted at ss_cold misses ss_hot, where saturation
+       voltage is largest, so Iup sags above about 0.85 V.
+     - blocks cp_mismatch at ss_hot
+     - Saturation voltages are budgeted at ss_hot and thresholds at
+       ss_cold; the cp bench prints the least saturation margin.
+     - cp bench at ss_hot and ss_cold
+   * - S1
+     - The logic is signed off at 250 MHz but is clocked at up to 375 MHz
+       during acquisition, and d_cosim has no setup checks.
+     - hidden in simulation
+     - Not built yet: the flow bench is to be run at 2.67 ns (half of
+       750 MHz) with mod1 and p0q constrained to their budget.
+     - pending (flow bench)
+   * - S2
+     - An even ring held differential only by keepers can latch with
+       alternate stages high/high and low/low, a state the ramp and a
+       common start never visit.
+     - no LO after a brown-out
+     - The startup bench forces exactly that state, in both polarities
+       and with a few millivolts of imbalance, and requires oscillation.
+     - startup bench
+   * - S3
+     - The mismatch row is for the extracted pump, but the cp and buffer
+       benches would still read the schematic once the core is drawn.
+     - false pass
+     - Once lo_cp is drawn, the cp and buffer benches and the model's
+       pump figures use its extracted netlist; until then cp_mismatch
+       stays pending.
+     - pending (drawn core)
