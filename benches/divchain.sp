@@ -25,7 +25,7 @@ xbias vdd 0 ibias vdd ifloor lo_bias
 
 * control voltage at the top rail through the loop filter's series resistance
 vctl vctlsrc 0 {vdd}
-rctl vctlsrc vctrl 3.7k
+rctl vctlsrc vctrl 1.8k
 
 * oscillator and LO buffers
 xvco vdd 0 vctrl ifloor ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n lo_vco

@@ -56,9 +56,11 @@ xpll vdd 0 ibias ref_in rst_n p4 p3 p2 p1 p0 i_p i_n q_p q_n vctrl lo_pll
 * filter charged to 0.8 V before release
 .ic v(vctrl)=0.8 v(xpll.xlpf.zero)=0.8 v(xpll.dum)=0.8
 
-* Tolerances for the loop run only. reltol 3e-3 and device bypass cut the
-* run time about 2.5 times; the VCO bench keeps the defaults.
-.options reltol=3e-3 bypass=1 klu
+* Loop run only: device bypass, KLU, trtol 7 (below) and a 50 ps step
+* bound run about three times faster than ngspice's defaults and follow
+* the same acquisition. reltol stays at its default, since 3e-3 moved the
+* acquisition within 200 ns of release.
+.options bypass=1 klu
 
 * d_cosim output events can drive the step down to the rounding step of the
 * time axis and stop the run; a finer breakpoint spacing avoids that.
@@ -74,12 +76,16 @@ save v(ref_in) v(xpll.up) v(xpll.dn) v(vctrl) v(i_p) v(i_n) i(vsup)
 set wr_singlescale
 set wr_vecnames
 
+* ngspice tightens trtol to 1 for the whole circuit when it holds XSPICE
+* devices; put back the default of 7
+set xtrtol=7
+
 * Run in steps of five reference cycles and stop once the detector has
 * seen ten locked cycles, so a run ends soon after lock and at 100 cycles
 * at the latest.
 let check = firstcheck
 stop when time > $&check
-tran 20p $&tstop
+tran 50p $&tstop
 let running = 1
 while running > 0
   let reached = time[length(time) - 1]

@@ -12,9 +12,9 @@ iib vdd ibias dc 10u
 rib vdd ibias 10meg
 xbias vdd 0 ibias vdd ifloor lo_bias
 
-* control voltage through the loop filter's series resistance
+* control voltage through a source resistance
 vctl vsweep 0 dc 0
-rctl vsweep vctrl 1.8k
+rctl vsweep vctrl 3.7k
 
 xvco vdd_vco 0 vctrl ifloor ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n lo_vco
 xbuf vdd_buf 0 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n i_p i_n q_p q_n clk_div lo_lobuf

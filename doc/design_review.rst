@@ -128,6 +128,7 @@ specification.
        benches would still read the schematic once the core is drawn.
      - false pass
      - Once lo_cp is drawn, the cp and buffer benches and the model's
-       pump figures use its extracted netlist; until then cp_mismatch
-       stays pending.
+       pump figures use its extracted netlist. Until then signoff
+       prints the row as met on the schematic, and the drawn core stands
+       on the pending list.
      - pending (drawn core)

@@ -1,11 +1,5 @@
 # VCO cycles per div_out period from the divchain bench
-#
 # usage: tclsh divchain_count.tcl WAVE N VDD
-#
-# Each div_out rising edge is placed on the VCO's cycle axis by interpolating
-# between the rising crossings of lo around it, so an edge that falls close
-# to a VCO edge still counts exactly. The first division after reset is left
-# out.
 
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -15,15 +9,6 @@ namespace eval divchain {
     variable least 4
     # largest distance from a whole number of cycles a division may show
     variable slack 0.25
-}
-
-# Every value a real, finite number (ngspice can write nan)
-proc divchain::finite {values what} {
-    foreach value $values {
-        if {[catch {expr {double($value)}} number] || $number in {Inf -Inf}} {
-            error "divchain: $what holds '$value', not a finite number"
-        }
-    }
 }
 
 # Position of time on the cycle axis of crossings: crossing k sits at k, and
@@ -44,7 +29,9 @@ proc divchain::cyclePosition {crossings time} {
     error "divchain: div_out edge at $time s comes after the last VCO cycle"
 }
 
-# Whole VCO cycles in each division after the skipped ones
+# Whole VCO cycles in each division after the skipped ones. Each div_out
+# rising edge is placed on the cycle axis rather than counting crossings in
+# a window, because the edge can land within a few ps of a VCO crossing.
 proc divchain::divisions {times lo divOut rstN vdd} {
     variable skip
     variable least
@@ -97,9 +84,9 @@ proc divchain::divisions {times lo divOut rstN vdd} {
 proc divchain::worst {counts n} {
     set result 0
     foreach count $counts {
-        set error [expr {$count - $n}]
-        if {abs($error) > abs($result) || (abs($error) == abs($result) && $error > $result)} {
-            set result $error
+        set departure [expr {$count - $n}]
+        if {abs($departure) > abs($result) || (abs($departure) == abs($result) && $departure > $result)} {
+            set result $departure
         }
     }
     return $result
@@ -123,9 +110,6 @@ proc divchain::main {arguments} {
     set lo [wave::column $columns lo]
     set divOut [wave::column $columns div_out]
     set rstN [wave::column $columns rst_n]
-    foreach name {time lo div_out rst_n} values [list $times $lo $divOut $rstN] {
-        divchain::finite $values $name
-    }
 
     set counts [divchain::divisions $times $lo $divOut $rstN $vdd]
     puts "VCO cycles per division, first after reset left out: $counts"

@@ -8,15 +8,6 @@ namespace eval iq {
     variable least 4
 }
 
-# Every value a real, finite number (ngspice can write nan)
-proc iq::finite {values what} {
-    foreach value $values {
-        if {[catch {expr {double($value)}} number] || $number in {Inf -Inf}} {
-            error "iq: $what holds '$value', not a finite number"
-        }
-    }
-}
-
 # Phase wrapped into (-180, 180]
 proc iq::wrap {degrees} {
     set wrapped [expr {fmod($degrees, 360.0)}]
@@ -81,9 +72,6 @@ proc iq::main {} {
     set times [wave::column $columns time]
     set loI [wave::column $columns lo_i]
     set loQ [wave::column $columns lo_q]
-    foreach name {time lo_i lo_q} values [list $times $loI $loQ] {
-        iq::finite $values $name
-    }
     set value [iq::meanError $times $loI $loQ]
     puts [format "error_deg = %.3f" $value]
 }

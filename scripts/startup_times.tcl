@@ -8,15 +8,6 @@ namespace eval startup {
     variable releases {0_0 0_1 0.5_0 0.5_1}
 }
 
-# Every value a real, finite number (ngspice can write nan)
-proc startup::finite {values what} {
-    foreach value $values {
-        if {[catch {expr {double($value)}} number] || $number in {Inf -Inf}} {
-            error "startup: $what holds '$value', not a finite number"
-        }
-    }
-}
-
 # Time after which the current stays within band of its value at the end
 proc startup::settling {times current} {
     variable band
@@ -88,9 +79,6 @@ proc startup::swing {times output supply} {
 # Swing time of one run's file, naming the run when it fails
 proc startup::runSwing {path} {
     set columns [wave::load $path]
-    foreach name {time v(i_p) v(vdd)} {
-        startup::finite [wave::column $columns $name] "$name of [file tail $path]"
-    }
     if {[catch {
         startup::swing [wave::column $columns time] [wave::column $columns v(i_p)] [wave::column $columns v(vdd)]
     } result]} {
@@ -107,7 +95,6 @@ proc startup::main {} {
     set directory $::env(SIGNOFF_DIR)
 
     set ramp [wave::load [file join $directory startup_ramp.txt]]
-    startup::finite [wave::column $ramp i(vprobe)] "i(vprobe) of startup_ramp.txt"
     set bias [startup::settling [wave::column $ramp time] [wave::column $ramp i(vprobe)]]
 
     set worst [startup::runSwing [file join $directory startup_ramp.txt]]

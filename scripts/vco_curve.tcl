@@ -8,21 +8,10 @@ namespace eval vco {
     variable bandHigh 500.0
 }
 
-# Every value a real, finite number (ngspice can write nan)
-proc vco::finite {values what} {
-    foreach value $values {
-        if {[catch {expr {double($value)}} number] || $number in {Inf -Inf}} {
-            error "vco: $what holds '$value', not a finite number"
-        }
-    }
-}
-
 # Control voltages and frequencies, checked for a usable curve
 proc vco::curve {columns} {
     set volts [wave::column $columns vctrl]
     set freqs [wave::column $columns freq_mhz]
-    vco::finite $volts vctrl
-    vco::finite $freqs freq_mhz
     if {[llength $volts] < 2} {
         error "vco: the curve has fewer than two steps"
     }

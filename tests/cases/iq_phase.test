@@ -90,7 +90,7 @@ test nan-in-wave {a nan sample is an error} -setup {
     close $channel
 } -body {
     phase $path
-} -returnCodes error -match glob -result {*not a finite number*}
+} -returnCodes error -match glob -result {*non-numeric field*}
 
 foreach path [glob -nocomplain -directory $scratch *] {
     file delete -force $path

@@ -100,7 +100,7 @@ test nan-in-run {a nan sample fails} -setup {
     close $channel
 } -body {
     figures $directory
-} -returnCodes error -match glob -result {*not a finite number*}
+} -returnCodes error -match glob -result {*non-numeric field*}
 
 foreach path [glob -nocomplain -directory $scratch *] {
     file delete -force $path

@@ -103,7 +103,7 @@ test garbled-table {a nan that ngspice wrote is an error} -setup {
     close $channel
 } -body {
     figures $path
-} -returnCodes error -match glob -result {*not a finite number*}
+} -returnCodes error -match glob -result {*non-numeric field*}
 
 test missing-grid-point {a sweep without a 1.1 V step fails} -setup {
     set path [file join [temporaryDirectory] gap.txt]

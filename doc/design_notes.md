@@ -24,6 +24,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Ceiling and Kvco not within budget.** The ring's frequency per unit of stage current at the ceiling is about 1.7 times higher at ff_cold than at ss_hot, so no flat ceiling current holds f(1.1 V) above 560 MHz at ss_hot and f(vdd) below 750 MHz at ff. Coverage was kept, since it is a locked row. f(vdd) is 813 MHz at tt and 992 MHz at ff_cold, and Kvco spreads from 0.63 to 1.48 GHz/V. The loop filter was redesigned for this spread (below), and the divchain bench counts through the prescaler at the ceiling.
 
+**Ring node load differs between benches.** The vco, iq and startup benches put 3 fF of wire on every ring node beside the leaf's own 2 fF, while the top level adds none between lo_vco and lo_lobuf. The VCO therefore runs 2 to 6% faster in the lock and divchain benches than on the vco bench (850 against 813 MHz at tt and vctrl = vdd, 1022 against 992 MHz at ff_cold). This is still open: the two must be made the same, and the ring's real wire taken from the drawn VCO.
+
 ## PFD, prescaler and divider logic
 
 **d_cosim run stopped with "Timestep too small".** Some runs stopped exactly at a d_cosim output event, with the step down to about 6e-24 s. Moving the d_cosim delay or the clock moved the failure with it, and tolerances or gear integration did not help. `.options minbreak=1e-15` removed it, so every deck with d_cosim carries that option.
@@ -34,6 +36,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Loop
 
+**No lock at the ff corners.** At ff_hot both lock runs (N = 40 and 50), and at ff_cold the run at N = 40, pulled vctrl toward 0 V with dn pulses of 40 to 99 ns in most cycles, while the VCO fell toward its floor (263 MHz at ff_hot). At ff_cold, N = 50, the loop hovered near 0.55 V with pulses of 3 to 15 ns that changed side from cycle to cycle and had not settled after 50 cycles.
+
+The divchain deck with vctrl held at 0 V instead of vdd counted 20 VCO cycles a division at N = 41 and ff_hot, so there the prescaler toggles on every clock cycle and the divider runs twice too fast. The TSPC cell holds its state on dynamic nodes for half a clock period, about 1.9 ns at the floor; leakage at 125 C on the fast corner is the likely cause, and the nodes have not been probed yet. The fix is in lo_presc (keepers on the dynamic nodes, or static latches in the state path), with a divchain row at the floor beside the one at the ceiling.
+
+The same deck counted correctly at the floor at ff_cold, so the ff_cold failures have another cause, not found yet. Kvco is steepest there (1.47 GHz/V on average, more near the lock point), which lowers the sampled loop's phase margin, and miscounts at frequencies between the floor and the ceiling have not been ruled out. Until both are solved the lock and ripple rows stand on the pending list.
+
 **Loop run far over its CPU budget.** The first whole-loop run at tt advanced about 0.3 to 0.4 s of CPU per ns of simulated time, so 100 reference cycles would have taken about an hour. The step is set by the edges of the ring and the LO buffers (about 85 points per ns, a third of them rejected). `reltol=3e-3` with device bypass and KLU cut the time per ns about 2.5 times in the lock bench only. The bench also stops itself: it runs in steps of five reference cycles, runs the lock detector after each, and ends once ten locked cycles are in.
 
-**Ripple over the first locked cycles.** With the planned filter (R1 3.7 kOhm, C1 190 pF, C2 10 pF) and the Kvco that the VCO came out with, the loop locked at tt, N = 45, in 19 cycles, but ripple_mv read 9.55 mV. The ripple over the first ten locked cycles is set by the phase error still left then. A locked cycle may carry up to about 0.75 ns of error, and 100 uA for 0.75 ns moves a 10 pF C2 by 7.5 mV. C2 went to 40 pF, which needs C1 near 500 pF and R1 near 1.8 kOhm to keep about 45 degrees of phase margin in the sampled loop at every corner and N. The filter's MIM area is now about 270,000 um2.
+**Ripple over the first locked cycles.** With the planned filter (R1 3.7 kOhm, C1 190 pF, C2 10 pF) and the Kvco that the VCO came out with, the loop locked at tt, N = 45, in 19 cycles, but ripple_mv read 9.55 mV. The ripple over the first ten locked cycles is set by the phase error still left then. A locked cycle may carry up to about 0.75 ns of error, and 100 uA for 0.75 ns moves a 10 pF C2 by 7.5 mV. C2 went to 40 pF. C1 went to 500 pF, so that C2 stays under a tenth of it, and R1 to 1.8 kOhm, which keeps zeta between 0.8 and 1.0 over the Kvco spread and the bandwidth between 0.5 and 1 MHz. The filter's MIM area is now about 270,000 um2, well over the plan's 100,000 um2.

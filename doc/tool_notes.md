@@ -1,0 +1,21 @@
+# Tool notes
+
+Facts about the tools that cost time to find here, beside the ones the team already shares.
+
+## ngspice
+
+- `stop when` works in batch mode, and `resume` continues the run. A condition that already holds fires again at the next step after `resume`, so delete the breakpoint (`delete all`) or arm it only once the condition is false.
+- A control block can read a figure back from a script through an ASCII raw file: the script writes one vector with type `notype` and a trailing blank line, and `load` makes it a new plot. Go back with `setplot tran1` before `resume`.
+- `meas` in a control block prints `name = value`, which signoff reads as a figure. Send such measures to /dev/null.
+- In a control block, `wrdata name_$level.txt` reads a variable called `level.txt`. Write `name_{$level}.txt`.
+- A vector from an op run is gone once a dc run makes a new plot. Copy it into a variable first (`set supply = $&supply`).
+- `.ic` without `uic` holds the nodes only while the operating point is found, and then frees them. `alterparam` with `reset` re-evaluates the `.ic` expressions and keeps the sample's mismatch.
+- nfet_03v3_nvt has model bins for L from 0.5 to 0.908 um only; L = 1 um stops ngspice with "could not find a valid modelname".
+- For the whole loop, `reltol=3e-3`, `bypass=1` and `klu` cut the time per simulated ns about 2.5 times; trtol and itl4 changed nothing. About two thirds of the time goes into loading the devices.
+
+## signoff
+
+- `signoff sim` runs mismatch samples, and the values of a row's `at`, in parallel over every core unless `-j` is given, and empties its output folder on every run (give each run its own `--out` to keep tables).
+- Device internals such as `@m.xcp.xmup_src0.msky130_fd_pr__pfet_01v8[vdsat]` are reachable while a block is simulated from its schematic. An extracted netlist renames the devices.
+- signoff simulates with the kit's continuous models in libs.tech/combined. The binned models in libs.tech/ngspice gave noticeably different corner frequencies for the same VCO, so tune with the combined set.
+- Tcl's `string is double` accepts `nan` and `Inf`; scripts/wave.tcl refuses both.
