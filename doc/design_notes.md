@@ -42,6 +42,6 @@ The divchain deck with vctrl held at 0 V instead of vdd counted 20 VCO cycles a 
 
 The same deck counted correctly at the floor at ff_cold, so the ff_cold failures have another cause, not found yet. Kvco is steepest there (1.47 GHz/V on average, more near the lock point), which lowers the sampled loop's phase margin, and miscounts at frequencies between the floor and the ceiling have not been ruled out. Until both are solved the lock and ripple rows stand on the pending list.
 
-**Loop run far over its CPU budget.** The first whole-loop run at tt advanced about 0.3 to 0.4 s of CPU per ns of simulated time, so 100 reference cycles would have taken about an hour. The step is set by the edges of the ring and the LO buffers (about 85 points per ns, a third of them rejected). `reltol=3e-3` with device bypass and KLU cut the time per ns about 2.5 times in the lock bench only. The bench also stops itself: it runs in steps of five reference cycles, runs the lock detector after each, and ends once ten locked cycles are in.
+**Loop run far over its CPU budget.** The first whole-loop run at tt advanced about 0.3 to 0.4 s per ns of simulated time, so 100 reference cycles would have taken about an hour. ngspice sets trtol to 1 for the whole circuit once it holds XSPICE devices, and a 20 ps print step bounded every step. With `set xtrtol=7`, a 50 ps step bound, device bypass and KLU, the run is about three times faster and follows the same acquisition (in scratch runs of the first 220 ns after release at tt, with the first filter, dn pulses stayed within 0.6 ns and vctrl within 1.2 mV of a run with the defaults). reltol = 3e-3 was tried first and dropped, since it moved the acquisition within 200 ns. The bench also stops itself: it runs in steps of five reference cycles, runs the lock detector after each, and ends once ten locked cycles are in. A run that locks now takes about 8 minutes with eight runs sharing eight cores; one that never locks goes to 100 cycles and takes about 20.
 
 **Ripple over the first locked cycles.** With the planned filter (R1 3.7 kOhm, C1 190 pF, C2 10 pF) and the Kvco that the VCO came out with, the loop locked at tt, N = 45, in 19 cycles, but ripple_mv read 9.55 mV. The ripple over the first ten locked cycles is set by the phase error still left then. A locked cycle may carry up to about 0.75 ns of error, and 100 uA for 0.75 ns moves a 10 pF C2 by 7.5 mV. C2 went to 40 pF. C1 went to 500 pF, so that C2 stays under a tenth of it, and R1 to 1.8 kOhm, which keeps zeta between 0.8 and 1.0 over the Kvco spread and the bandwidth between 0.5 and 1 MHz. The filter's MIM area is now about 270,000 um2, well over the plan's 100,000 um2.

@@ -16,7 +16,7 @@ Every bench is a plain ngspice deck under benches/, run by `signoff` at the five
 
 Reference cycle k is the window from half a period before the k-th rising edge of ref_in after release to half a period after it. A cycle is clean when up and dn each pulse exactly once in it and both pulses are under 1 ns. lock_cycles is the first cycle that starts ten clean cycles in a row over which the LO's mean frequency, from its first to its last rising zero crossing, is n x 10 MHz within 0.1%, and vctrl stays at least 0.1 V from both rails. Over those ten cycles, ripple_mv is the peak-to-peak of vctrl, pulse_ps the mean of the shorter pulse of each cycle (the reset pulse), and power_mw the mean supply current times vdd. A run whose vctrl is not 0.8 V within 10 mV at release fails, and so does a run with no lock.
 
-The deck stops itself. It runs in steps of five reference cycles from cycle 15, runs the lock detector on what it has after each step, and ends once the detector has seen ten locked cycles, or after 100 cycles. The loop run uses reltol = 3e-3 with device bypass and KLU, which cut its run time about 2.5 times; the other benches keep ngspice's defaults.
+The deck stops itself. It runs in steps of five reference cycles from cycle 15, runs the lock detector on what it has after each step, and ends once the detector has seen ten locked cycles, or after 100 cycles. The loop run uses device bypass, KLU, trtol 7 in place of the 1 that ngspice sets for circuits with XSPICE devices, and a 50 ps step bound. Together they run about three times faster than ngspice's defaults and follow the same acquisition over the first 200 ns after release. The other benches keep the defaults.
 
 ## Other figures
 
