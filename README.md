@@ -18,7 +18,7 @@ All figures are from the schematics with estimated wire loads; nothing is drawn 
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Lock from 0.8 V, N = 40 / 50 (cycles) | at most 80 | 20 / 13 | 34 / 36 | 22 / 37 | no lock / no lock | no lock / not settled in 50 cycles |
+| Lock from 0.8 V, N = 40 / 50 (cycles) | at most 80 | 20 / 13 | 34 / 36 | 22 / 37 | no lock / no lock | no lock / no lock |
 | Ripple at lock, N = 40 / 50 (mV) | at most 3 | 2.91 / 2.38 | 1.99 / 1.89 | 2.25 / 1.88 | none | none |
 | Reset pulse at lock, N = 40 / 50 (ps) | 200 to 600 (budget) | 301 / 297 | 417 / 467 | 281 / 366 | none | none |
 | Power at 450 MHz (mW) | at most 10 | 4.23 | | | | |
@@ -32,9 +32,9 @@ All figures are from the schematics with estimated wire loads; nothing is drawn 
 | VCO start-up, worst of -40 and 125 C (ns) | at most 1000 | 821.7 | 820.0 | 820.0 | 822.5 | 822.5 |
 | Divider miscount at the VCO ceiling, N = 41 and 50 (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
 
-Mismatch runs are at tt only. The ss and ff start-up columns hold the same figures because the temperature sweep (`at = {temp = [-40, 125]}`) sets the temperature of both. Rows for the model, the divider's own bench and its flow are not built yet and stand in signoff/pending with everything else that is open. At ff_hot the loop does not lock, because the prescaler miscounts when the VCO runs near its floor there, and at ff_cold it does not lock at N = 40 and had not settled within 50 cycles at N = 50, for a reason not yet found (doc/design_notes.md, "No lock at the ff corners").
+Mismatch runs are at tt only. The ss and ff start-up columns hold the same figures because the temperature sweep (`at = {temp = [-40, 125]}`) sets the temperature of both. Rows for the model, the divider's own bench and its flow are not built yet and stand in signoff/pending with everything else that is open. At ff_hot the loop does not lock, because the prescaler miscounts when the VCO runs near its floor there, and at ff_cold it does not lock at N = 40 or 50 either, for a reason not yet found (doc/design_notes.md, "No lock at the ff corners").
 
-One loop run at tt took about 8 minutes of wall time (483 s at N = 50, 479 s at N = 40) with eight loop runs sharing the eight cores, each on one thread. A run that does not lock goes on to the 100-cycle ceiling and takes about three times as long.
+One loop run at tt took about 8 minutes of wall time (483 s at N = 50, 479 s at N = 40) with eight loop runs sharing the eight cores, each on one thread. A run that does not lock goes on to the 100-cycle ceiling and takes about three times as long. The whole of CI (`.ci/run` in a clean clone with an empty HOME) took 2392 s, about 40 minutes, on this 8-core machine, and ended SIGNOFF OPEN.
 
 ## Use
 

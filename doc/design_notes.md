@@ -36,7 +36,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Loop
 
-**No lock at the ff corners.** At ff_hot both lock runs (N = 40 and 50), and at ff_cold the run at N = 40, pulled vctrl toward 0 V with dn pulses of 40 to 99 ns in most cycles, while the VCO fell toward its floor (263 MHz at ff_hot). At ff_cold, N = 50, the loop hovered near 0.55 V with pulses of 3 to 15 ns that changed side from cycle to cycle and had not settled after 50 cycles.
+**No lock at the ff corners.** At ff_hot both lock runs (N = 40 and 50), and at ff_cold the run at N = 40, pulled vctrl toward 0 V with dn pulses of 40 to 99 ns in most cycles, while the VCO fell toward its floor (263 MHz at ff_hot). At ff_cold, N = 50, the loop hovered near 0.55 V with pulses of 3 to 15 ns that changed side from cycle to cycle, and it had not locked after 100 cycles.
 
 The divchain deck with vctrl held at 0 V instead of vdd counted 20 VCO cycles a division at N = 41 and ff_hot, so there the prescaler toggles on every clock cycle and the divider runs twice too fast. The TSPC cell holds its state on dynamic nodes for half a clock period, about 1.9 ns at the floor; leakage at 125 C on the fast corner is the likely cause, and the nodes have not been probed yet. The fix is in lo_presc (keepers on the dynamic nodes, or static latches in the state path), with a divchain row at the floor beside the one at the ceiling.
 
