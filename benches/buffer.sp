@@ -2,8 +2,7 @@
 
 * supply and bias
 vsup vdd 0 {vdd}
-iib vdd ibias dc 10u
-rib vdd ibias 10meg
+.include $ROOT/spice/bench_bias.spice
 xbias vdd 0 ibias iref vdd lo_bias
 
 * pump idle, both sources parked in dum

@@ -5,32 +5,21 @@
 vsup vdd 0 {vdd}
 
 * bias from the 10 uA reference pin
-iib vdd ibias dc 10u
-rib vdd ibias 10meg
+.include $ROOT/spice/bench_bias.spice
 xbias vdd 0 ibias vdd ifloor lo_bias
 
 * control voltage through a source resistance
 vctl vsweep 0 dc 0.8
 rctl vsweep vctrl 3.7k
 
+* VCO and LO buffers with the top level's ring wires
+.include $ROOT/spice/lo_ring_wires.spice
 xvco vdd 0 vctrl ifloor ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n lo_vco
+xring 0 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n lo_ring_wires
 xbuf vdd 0 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n i_p i_n q_p q_n clk_div lo_lobuf
 
-* wire loads between the VCO and its buffers
-cw0p ph0p 0 3f
-cw0n ph0n 0 3f
-cw1p ph1p 0 3f
-cw1n ph1n 0 3f
-cw2p ph2p 0 3f
-cw2n ph2n 0 3f
-cw3p ph3p 0 3f
-cw3n ph3n 0 3f
-
-* receiver LO inputs and the prescaler clock input with its wire
-cip i_p 0 100f
-cin i_n 0 100f
-cqp q_p 0 100f
-cqn q_n 0 100f
+* receiver LO inputs, and the prescaler clock input with its wire
+.include $ROOT/spice/lo_loads.spice
 cclk clk_div 0 15f
 
 .ic v(ph0p)={vdd} v(ph0n)=0

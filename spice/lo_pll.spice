@@ -1,5 +1,7 @@
 * gerfalcon-lo top level: leaves, divider logic and estimated wire loads
 
+.include $ROOT/spice/lo_ring_wires.spice
+
 .subckt lo_pll vdd vss ibias ref_in rst_n p4 p3 p2 p1 p0 i_p i_n q_p q_n vctrl
 
 * bias
@@ -12,6 +14,7 @@ xlpf vctrl vss lo_lpf
 
 * oscillator and LO buffers
 xvco vdd vss vctrl ifloor ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n lo_vco
+xring vss ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n lo_ring_wires
 xlobuf vdd vss ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n i_p i_n q_p q_n clk_div lo_lobuf
 
 * modulus chain
