@@ -1,15 +1,16 @@
-* gerfalcon-lo divider chain: VCO at vctrl = vdd counted through the prescaler and the divider logic
+* gerfalcon-lo divider chain: VCO ramped from its floor to its ceiling, counted through the prescaler and the divider logic
 
 .param n = 41
-.param pval = {n - 32}
 .param trelease = 20n
 
-* program bits of N = 32 + P
-.param b4 = {floor(pval / 16)}
-.param b3 = {floor(pval / 8) - 2 * floor(pval / 16)}
-.param b2 = {floor(pval / 4) - 2 * floor(pval / 8)}
-.param b1 = {floor(pval / 2) - 2 * floor(pval / 4)}
-.param b0 = {pval - 2 * floor(pval / 2)}
+* vctrl held at 0 V, ramped to vdd, then held at vdd
+.param tfloor = 400n
+.param tceiling = 1900n
+.param tstop = 2100n
+.csparam tstop = {tstop}
+
+* the lock deck's own simulator settings
+.include $ROOT/spice/loop_options.spice
 
 .include $ROOT/spice/lo_divider.spice
 .model lo_divider_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/lo_divider_cosim.vvp"]
@@ -19,16 +20,17 @@
 vsup vdd 0 {vdd}
 
 * 10 uA bias from the chip, 10 MOhm source resistance
-iib vdd ibias dc 10u
-rib vdd ibias 10meg
+.include $ROOT/spice/bench_bias.spice
 xbias vdd 0 ibias vdd ifloor lo_bias
 
-* control voltage at the top rail through the loop filter's series resistance
-vctl vctlsrc 0 {vdd}
+* control ramp through the loop filter's series resistance
+vctl vctlsrc 0 pwl(0 0 {tfloor} 0 {tceiling} {vdd})
 rctl vctlsrc vctrl 1.8k
 
 * oscillator and LO buffers
+.include $ROOT/spice/lo_ring_wires.spice
 xvco vdd 0 vctrl ifloor ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n lo_vco
+xring 0 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n lo_ring_wires
 xlobuf vdd 0 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n i_p i_n q_p q_n clk_div lo_lobuf
 
 * modulus chain
@@ -45,22 +47,10 @@ vrst rstsrc 0 pwl(0 0 {trelease} 0 {trelease + 0.5n} {vdd})
 rrst rstsrc rst_n 50
 
 * program pins
-vp4 p4src 0 {b4 * vdd}
-vp3 p3src 0 {b3 * vdd}
-vp2 p2src 0 {b2 * vdd}
-vp1 p1src 0 {b1 * vdd}
-vp0 p0src 0 {b0 * vdd}
-rp4 p4src p4 1k
-rp3 p3src p3 1k
-rp2 p2src p2 1k
-rp1 p1src p1 1k
-rp0 p0src p0 1k
+.include $ROOT/spice/program_bits.spice
 
 * LO loads
-cip i_p 0 100f
-cin i_n 0 100f
-cqp q_p 0 100f
-cqn q_n 0 100f
+.include $ROOT/spice/lo_loads.spice
 
 * wire loads as in the top level
 cw_up up 0 6f
@@ -78,64 +68,17 @@ cw_p0q p0q 0 15f
 * differential kick so that the ring starts at once
 .ic v(ph0p)={vdd} v(ph0n)=0
 
-* d_cosim output events can drive the step down to the rounding step of the
-* time axis and stop the run; a finer breakpoint spacing avoids that.
-.options minbreak=1e-15
-
-.csparam release = {trelease}
-.csparam half = {vdd / 2}
-.csparam ceiling = {trelease + 8 * n * 5n}
-
 .control
 save v(i_p) v(i_n) v(fb) v(rst_n)
 set wr_singlescale
 set wr_vecnames
-
-* Stop at every fb rising edge after release and end 5 ns after the sixth,
-* which leaves the first division after reset and four more for the count.
-* fb must be seen low before each rising edge counts. The ceiling (eight
-* divisions at 200 MHz) only ends a run whose chain is dead.
-let edges = 0
-let wanted = 6
-let state = 0
-let running = 1
-stop when time > $&release
-tran 10p $&ceiling
-while running > 0
-  let reached = time[length(time) - 1]
-  delete all
-  if reached > ceiling - 1p
-    let running = 0
-  end
-  if state = 3
-    let running = 0
-  end
-  if running > 0
-    if state = 1
-      let state = 2
-      stop when v(fb) > $&half
-    else
-      if state = 2
-        let edges = edges + 1
-      end
-      let state = 1
-      stop when v(fb) < $&half
-      if edges >= wanted
-        delete all
-        let state = 3
-        let finish = reached + 5n
-        stop when time > $&finish
-      end
-    end
-    resume
-  end
-end
-echo fb rising edges after release: $&edges
+tran $&loopstep $&tstop
 
 let lo = v(i_p) - v(i_n)
 let div_out = v(fb)
 let rst_n = v(rst_n)
 wrdata divchain_wave.txt lo div_out rst_n
+rusage all > rusage.txt
 .endc
 
 .end

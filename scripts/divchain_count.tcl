@@ -68,14 +68,19 @@ proc divchain::divisions {times lo divOut rstN vdd} {
     puts [format "VCO at %.1f MHz over the counted divisions" [expr {$cycles / $span / 1e6}]]
 
     set result {}
-    foreach start [lrange $positions 0 end-1] next [lrange $positions 1 end] {
+    set rates {}
+    foreach start [lrange $positions 0 end-1] next [lrange $positions 1 end] \
+            from [lrange $edges $skip end-1] to [lrange $edges $skip+1 end] {
         set cycles [expr {$next - $start}]
         set whole [expr {round($cycles)}]
         if {abs($cycles - $whole) > $slack} {
             error [format "divchain: a division spans %.3f VCO cycles, not a whole number" $cycles]
         }
         lappend result $whole
+        lappend rates [expr {$cycles / ($to - $from)}]
     }
+    puts [format "VCO from %.1f to %.1f MHz over single divisions" \
+        [expr {[tcl::mathfunc::min {*}$rates] / 1e6}] [expr {[tcl::mathfunc::max {*}$rates] / 1e6}]]
     return $result
 }
 

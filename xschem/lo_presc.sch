@@ -11,31 +11,31 @@ C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=p0}
 C {devices/ipin.sym} -400 160 0 0 {name=p4 lab=mod_in}
 C {devices/opin.sym} -400 200 0 0 {name=p5 lab=fo}
 T {A: next A = NOR(A, B), as a clocked NAND of nA and nB} -40 -260 0 0 0.25 0.25 {}
-T {stage 1 at 1.26 and 0.84 settles in half a 750 MHz period at ss_cold} -40 -230 0 0 0.2 0.2 {}
+T {clock device next to a1, so a1s shares no charge with a1 while clk is high} -40 -230 0 0 0.2 0.2 {}
 T {precharge and evaluate 0.84} 300 -160 0 0 0.2 0.2 {}
-T {output pull-up 1.26, the node is dynamic while clk is low} 500 -130 0 0 0.2 0.2 {}
+T {output pull-up 1.26} 500 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Ma1ck L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 -70 0 0 {name=l2 sig_type=std_logic lab=a1s}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=l1 sig_type=std_logic lab=a1s}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=l2 sig_type=std_logic lab=a1}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l3 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l4 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Ma1pa L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l5 sig_type=std_logic lab=a1s}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l6 sig_type=std_logic lab=a1}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l6 sig_type=std_logic lab=a1s}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=Ma1pb L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 -30 0 0 {name=l9 sig_type=std_logic lab=a1s}
-C {devices/lab_pin.sym} 120 30 0 0 {name=l10 sig_type=std_logic lab=a1}
+C {devices/lab_pin.sym} 120 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 30 0 0 {name=l10 sig_type=std_logic lab=a1s}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l11 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Ma1na L=0.15 W=0.84 nf=1 mult=1
@@ -103,37 +103,37 @@ C {devices/lab_pin.sym} 520 230 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l43 sig_type=std_logic lab=a2}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l44 sig_type=std_logic lab=vss}
 T {B: next B = A and p0 and mod_in} -40 340 0 0 0.25 0.25 {}
-T {three-high stack at 1.0, mod_in nearest the output as it arrives last} -40 370 0 0 0.2 0.2 {}
+T {three-high stack at 1.0, mod_in nearest the output as it arrives last, clock device next to b1} -40 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=Mb1ck L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 470 0 0 {name=l45 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 20 530 0 0 {name=l46 sig_type=std_logic lab=b1s}
+C {devices/lab_pin.sym} 20 470 0 0 {name=l45 sig_type=std_logic lab=b1s}
+C {devices/lab_pin.sym} 20 530 0 0 {name=l46 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l47 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 20 500 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=Mb1pm L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l49 sig_type=std_logic lab=b1s}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l50 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l49 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l50 sig_type=std_logic lab=b1s}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l51 sig_type=std_logic lab=mod_in}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 100 600 0 0 {name=Mb1pp L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 120 570 0 0 {name=l53 sig_type=std_logic lab=b1s}
-C {devices/lab_pin.sym} 120 630 0 0 {name=l54 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 120 570 0 0 {name=l53 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 630 0 0 {name=l54 sig_type=std_logic lab=b1s}
 C {devices/lab_pin.sym} 80 600 0 0 {name=l55 sig_type=std_logic lab=p0}
 C {devices/lab_pin.sym} 120 600 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=Mb1pa L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 570 0 0 {name=l57 sig_type=std_logic lab=b1s}
-C {devices/lab_pin.sym} 220 630 0 0 {name=l58 sig_type=std_logic lab=b1}
+C {devices/lab_pin.sym} 220 570 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l58 sig_type=std_logic lab=b1s}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l59 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=Mb1nm L=0.15 W=1.0 nf=1 mult=1
@@ -248,4 +248,70 @@ C {devices/lab_pin.sym} 1300 30 0 0 {name=l114 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1400 0 0 0 {name=Cwfo value=2f m=1}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=l115 sig_type=std_logic lab=fo}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {keepers, 0.42/1, hold each floating node against leakage and coupling} 880 340 0 0 0.25 0.25 {}
+T {a2 and b2 while clk is high, na and nb while clk is low} 880 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=Mka2 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 470 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 920 530 0 0 {name=l202 sig_type=std_logic lab=a2}
+C {devices/lab_pin.sym} 880 500 0 0 {name=l203 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 920 500 0 0 {name=l204 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=Mkb2 L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 470 0 0 {name=l205 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1020 530 0 0 {name=l206 sig_type=std_logic lab=b2}
+C {devices/lab_pin.sym} 980 500 0 0 {name=l207 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1020 500 0 0 {name=l208 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 500 0 0 {name=Mknap L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 470 0 0 {name=l209 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1120 530 0 0 {name=l210 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1080 500 0 0 {name=l211 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1120 500 0 0 {name=l212 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 600 0 0 {name=Mknan L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 570 0 0 {name=l213 sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 1120 630 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1080 600 0 0 {name=l215 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 1120 600 0 0 {name=l216 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=Minvbp L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l217 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 530 0 0 {name=l218 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l219 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=l220 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=Minvbn L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=l221 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1220 630 0 0 {name=l222 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l223 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1220 600 0 0 {name=l224 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=Mknbp L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 470 0 0 {name=l225 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1320 530 0 0 {name=l226 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1280 500 0 0 {name=l227 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1320 500 0 0 {name=l228 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=Mknbn L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 570 0 0 {name=l229 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1320 630 0 0 {name=l230 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1280 600 0 0 {name=l231 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1320 600 0 0 {name=l232 sig_type=std_logic lab=vss}
 T {wire loads} 1260 -80 0 0 0.2 0.2 {}

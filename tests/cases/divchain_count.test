@@ -157,6 +157,12 @@ test long-wins-before {+2 then -1 reads +2} -body {
 
 # inputs that must fail
 
+test frequency-range {the range of single divisions reads 800 MHz at both ends} -body {
+    set output [exec [info nameofexecutable] $::script [chain [table range] {41 41 41 41 41}] 41 1.8]
+    regexp -line {^VCO from (\S+) to (\S+) MHz over single divisions$} $output -> low high
+    list $low $high
+} -result {800.0 800.0}
+
 test no-div-out {div_out that never rises fails} -body {
     set path [chain [table silent] {41 41 41 41 41}]
     set channel [open $path r]

@@ -1,0 +1,21 @@
+* gerfalcon-lo simulator settings shared by the lock and divchain decks
+
+* Device bypass, KLU, trtol 7 (below) and a 50 ps step bound run the loop
+* about three times faster than ngspice's defaults. The divchain deck runs
+* under exactly these settings, so the prescaler is proven on them at every
+* corner. reltol stays at its default, since 3e-3 moved the acquisition
+* within 200 ns of release.
+.options bypass=1 klu
+
+* d_cosim output events can drive the step down to the rounding step of the
+* time axis and stop the run; a finer breakpoint spacing avoids that.
+.options minbreak=1e-15
+
+* step bound, as the print step of tran
+.csparam loopstep = 50p
+
+.control
+* ngspice tightens trtol to 1 for the whole circuit when it holds XSPICE
+* devices; put back the default of 7
+set xtrtol=7
+.endc
