@@ -9,12 +9,20 @@ LEAVES := lo_bias lo_pfd lo_cp lo_lpf lo_vco lo_lobuf lo_presc
 NETLISTS := $(LEAVES:%=$(BUILD)/%.spice)
 COSIM := $(BUILD)/lo_divider_cosim.vvp
 
-.PHONY: all netlists lock test unit signoff clean
-all: netlists $(COSIM)
+.PHONY: all crossed netlists layout lock lock-zero test unit signoff clean
+all: netlists $(COSIM) layout
 
 # main job: the whole loop at tt, N = 45
 lock: all
 	signoff sim signoff/lo_pll.toml lock --corner tt --at n=45
+
+# lock from 0 V after a 5 us reset, N = 50, at every corner
+lock-zero: all
+	signoff sim signoff/lo_pll.toml lock_zero --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/signoff/lock_zero
+
+# block benches at crossed corners, kept out of CI's signoff/*.toml
+crossed: all
+	signoff sim signoff/crossed/lo_crossed.toml cp buffer vco iq startup divchain -j 2
 
 unit:
 	tclsh tests/all.tcl
@@ -27,6 +35,15 @@ signoff: all
 test: unit signoff
 
 netlists: $(NETLISTS)
+
+# drawn pump core, written by Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+layout: $(BUILD)/lo_cp.gds
+
+$(BUILD)/lo_cp.gds: layout/lo_cp.tcl | $(BUILD)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "Magic wrote no GDS for lo_cp"; exit 1; }
 
 # xschem leaves to SPICE subcircuits
 $(BUILD)/%.spice: xschem/%.sch | $(BUILD) $(HOME)/.xschem

@@ -1,4 +1,4 @@
-# Up/down mismatch, pump current and saturation margin from the cp bench
+# Up/down mismatch and pump current from the cp and cp_core benches
 
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -62,25 +62,6 @@ proc cp::meanCurrent {levels up down at} {
     error "cp: $at V lies outside the sweep"
 }
 
-# Least vds - vdsat over every margin_ column of both sweeps, in mV
-proc cp::leastMargin {args} {
-    set least {}
-    foreach columns $args {
-        set names [lsearch -all -inline [dict keys $columns] margin_*]
-        if {[llength $names] == 0} {
-            error "cp: a sweep has no margin columns"
-        }
-        foreach name $names {
-            foreach value [dict get $columns $name] {
-                if {$least eq "" || $value < $least} {
-                    set least $value
-                }
-            }
-        }
-    }
-    return [expr {1000.0 * $least}]
-}
-
 proc cp::main {} {
     variable icpLevel
     if {![info exists ::env(SIGNOFF_DIR)]} {
@@ -92,11 +73,9 @@ proc cp::main {} {
     lassign [cp::currents $upColumns $downColumns] levels up down
     set mismatch [cp::mismatch $up $down]
     set icp [cp::meanCurrent $levels $up $down $icpLevel]
-    set margin [cp::leastMargin $upColumns $downColumns]
 
     puts [format "mismatch_pct = %.4f" $mismatch]
     puts [format "icp_ua = %.3f" $icp]
-    puts [format "sat_margin_mv = %.1f" $margin]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -215,20 +215,23 @@ proc lock::main {arguments} {
     if {[lindex $arguments 0] eq "check"} {
         return [lock::flag [lrange $arguments 1 end]]
     }
-    if {[llength $arguments] != 4} {
-        error "usage: lock.tcl waveform n vdd release"
+    if {[llength $arguments] ni {4 5}} {
+        error "usage: lock.tcl waveform n vdd release ?start?"
     }
-    lassign $arguments path n vdd release
-    foreach value [list $n $vdd $release] {
+    lassign $arguments path n vdd release start
+    if {$start eq ""} {
+        set start 0.8
+    }
+    foreach value [list $n $vdd $release $start] {
         if {![string is double -strict $value]} {
             error "lock: '$value' is not a number"
         }
     }
     set result [lock::judge [wave::load $path] $n $vdd $release]
-    set start [dict get $result vctrl_release]
-    puts [format "vctrl at release %.4f V" $start]
-    if {abs($start - 0.8) > $releaseTolerance} {
-        error "lock: vctrl at release is $start V, not 0.8 V within 10 mV"
+    set level [dict get $result vctrl_release]
+    puts [format "vctrl at release %.4f V" $level]
+    if {abs($level - $start) > $releaseTolerance} {
+        error "lock: vctrl at release is $level V, not $start V within 10 mV"
     }
     if {![dict get $result locked]} {
         puts "no lock within [dict get $result reference_cycles] reference cycles"

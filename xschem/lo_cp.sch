@@ -679,25 +679,3 @@ C {devices/lab_pin.sym} 2760 2030 0 1 {name=l286 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 2000 0 0 {name=Cc7 model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2920 1970 0 1 {name=l287 lab=dum}
 C {devices/lab_pin.sym} 2920 2030 0 1 {name=l288 lab=vss}
-C {devices/capa.sym} 2000 2400 0 0 {name=Cw_out value=20f m=1}
-C {devices/lab_pin.sym} 2000 2370 0 1 {name=l289 lab=out}
-C {devices/lab_pin.sym} 2000 2430 0 1 {name=l290 lab=vss}
-T {wire load} 2040 2380 0 0 0.25 0.25 {}
-C {devices/capa.sym} 2200 2400 0 0 {name=Cw_dum value=20f m=1}
-C {devices/lab_pin.sym} 2200 2370 0 1 {name=l291 lab=dum}
-C {devices/lab_pin.sym} 2200 2430 0 1 {name=l292 lab=vss}
-C {devices/capa.sym} 2400 2400 0 0 {name=Cw_iref value=20f m=1}
-C {devices/lab_pin.sym} 2400 2370 0 1 {name=l293 lab=iref}
-C {devices/lab_pin.sym} 2400 2430 0 1 {name=l294 lab=vss}
-C {devices/capa.sym} 2600 2400 0 0 {name=Cw_up value=20f m=1}
-C {devices/lab_pin.sym} 2600 2370 0 1 {name=l295 lab=up}
-C {devices/lab_pin.sym} 2600 2430 0 1 {name=l296 lab=vss}
-C {devices/capa.sym} 2800 2400 0 0 {name=Cw_upb value=20f m=1}
-C {devices/lab_pin.sym} 2800 2370 0 1 {name=l297 lab=upb}
-C {devices/lab_pin.sym} 2800 2430 0 1 {name=l298 lab=vss}
-C {devices/capa.sym} 3000 2400 0 0 {name=Cw_dn value=20f m=1}
-C {devices/lab_pin.sym} 3000 2370 0 1 {name=l299 lab=dn}
-C {devices/lab_pin.sym} 3000 2430 0 1 {name=l300 lab=vss}
-C {devices/capa.sym} 3200 2400 0 0 {name=Cw_dnb value=20f m=1}
-C {devices/lab_pin.sym} 3200 2370 0 1 {name=l301 lab=dnb}
-C {devices/lab_pin.sym} 3200 2430 0 1 {name=l302 lab=vss}

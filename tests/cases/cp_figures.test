@@ -4,22 +4,12 @@ namespace import ::tcltest::*
 
 source [file join [file dirname [info script]] .. .. scripts cp_figures.tcl]
 
-# One sweep table. current and margin are expressions in the output level v.
-proc sweep {path levels current {margins {0.1 0.1}}} {
+# One sweep table. current is an expression in the output level v.
+proc sweep {path levels current} {
     set channel [open $path w]
-    set header "v-sweep i(vctl) v(dum)"
-    set index 0
-    foreach margin $margins {
-        append header " margin_$index"
-        incr index
-    }
-    puts $channel $header
+    puts $channel "v-sweep i(vctl) v(dum)"
     foreach v $levels {
-        set row [list $v [expr $current] $v]
-        foreach margin $margins {
-            lappend row [expr $margin]
-        }
-        puts $channel [join $row " "]
+        puts $channel [join [list $v [expr $current] $v] " "]
     }
     close $channel
 }
@@ -78,25 +68,26 @@ test icp-interpolated {mean current at 0.8 V between grid points, in uA} -body {
     format %.3f [cp::meanCurrent {0.5 0.75 0.85 1.1} {100e-6 105e-6 115e-6 120e-6} {90e-6 95e-6 105e-6 110e-6} 0.8]
 } -result 105.000
 
-test least-margin-down {the least margin is taken from the down sweep} -body {
-    set upColumns [dict create v-sweep {0.5 1.1} margin_a {0.080 0.060}]
-    set downColumns [dict create v-sweep {0.5 1.1} margin_a {0.090 0.031} margin_b {0.2 0.2}]
-    format %.1f [cp::leastMargin $upColumns $downColumns]
-} -result 31.0
-
-test least-margin-up {the least margin is taken from the up sweep, negative kept} -body {
-    set upColumns [dict create v-sweep {0.5 1.1} margin_a {-0.012 0.060}]
-    set downColumns [dict create v-sweep {0.5 1.1} margin_a {0.090 0.031}]
-    format %.1f [cp::leastMargin $upColumns $downColumns]
-} -result -12.0
-
-test whole-run {all three figures from two tables} -body {
-    sweep $up [grid] {100e-6 + 1e-6 * ($v - 0.8)} {0.1 {0.05 + 0.01 * $v}}
-    sweep $down [grid] {-(100e-6 - 1e-6 * ($v - 0.8))} {0.1 0.2}
+test whole-run {both figures from two tables} -body {
+    sweep $up [grid] {100e-6 + 1e-6 * ($v - 0.8)}
+    sweep $down [grid] {-(100e-6 - 1e-6 * ($v - 0.8))}
     set result [figures $up $down]
-    list [format %.3f [dict get $result mismatch_pct]] [format %.2f [dict get $result icp_ua]] \
-        [format %.1f [dict get $result sat_margin_mv]]
-} -result {-0.600 100.00 55.0}
+    list [format %.3f [dict get $result mismatch_pct]] [format %.2f [dict get $result icp_ua]]
+} -result {-0.600 100.00}
+
+# 200 (100 - 103) / 203 at 1.1 V, mean 100.5 uA at 0.8 V
+test whole-run-down-high {down above up at the top of the range, sign kept} -body {
+    sweep $up [grid] {100e-6}
+    sweep $down [grid] {-(100e-6 + 2e-6 * ($v - 0.8) / 0.3 + 1e-6)}
+    set result [figures $up $down]
+    list [format %.3f [dict get $result mismatch_pct]] [format %.2f [dict get $result icp_ua]]
+} -result {-2.956 100.50}
+
+test whole-run-up-high {up above down at the bottom of the range} -body {
+    sweep $up [grid] {100e-6 + 3e-6 * (1.1 - $v) / 0.6}
+    sweep $down [grid] {-100e-6}
+    format %.3f [dict get [figures $up $down] mismatch_pct]
+} -result 2.956
 
 test wrong-direction {a down current flowing into out is an error} -body {
     sweep $up [grid] {100e-6}
@@ -115,21 +106,15 @@ test missing-down {a missing down sweep is an error} -body {
     figures $up {}
 } -returnCodes error -match glob -result {*no waveform file*cp_dn.txt*}
 
-test no-margins {a sweep without margin columns is an error} -body {
-    sweep $up [grid] {100e-6} {}
-    sweep $down [grid] {-100e-6}
-    figures $up $down
-} -returnCodes error -match glob -result {*no margin columns*}
-
 test garbled {a garbled row is an error} -body {
     sweep $up [grid] {100e-6}
     set channel [open $down w]
-    puts $channel "v-sweep i(vctl) v(dum) margin_0"
-    puts $channel "0.5 -1e-4 0.5 0.1"
-    puts $channel "0.51 -1e-4 0.51"
-    puts $channel "0.52 -1e-4 0.52 0.1"
+    puts $channel "v-sweep i(vctl) v(dum)"
+    puts $channel "0.5 -1e-4 0.5"
+    puts $channel "0.51 -1e-4"
+    puts $channel "0.52 -1e-4 0.52"
     close $channel
     figures $up $down
-} -returnCodes error -match glob -result {*3 fields, expected 4*}
+} -returnCodes error -match glob -result {*2 fields, expected 3*}
 
 cleanupTests

@@ -173,6 +173,27 @@ test main-bad-start {vctrl away from 0.8 V at release is an error} -setup {
     lock::main [list $path 45 1.8 100e-9]
 } -returnCodes error -match glob -output * -result {*not 0.8 V*}
 
+test main-start-zero {a run released from 0 V passes the start check when 0 V is asked for} -setup {
+    set path [file join [temporaryDirectory] zerostart.txt]
+    synthetic $path -vctrl 0.0 -ripple 0 -upwidth 0 -dnwidth 0
+} -body {
+    lock::main [list $path 45 1.8 100e-9 0]
+} -result 1 -output "vctrl at release 0.0000 V\nno lock within 24 reference cycles\n"
+
+test main-start-zero-wrong {a run released from 0.8 V fails a start check at 0 V} -setup {
+    set path [file join [temporaryDirectory] zerowrong.txt]
+    synthetic $path -vctrl 0.8 -ripple 0
+} -body {
+    lock::main [list $path 45 1.8 100e-9 0]
+} -returnCodes error -match glob -output * -result {*not 0 V*}
+
+test main-start-garbled {a start level that is no number is an error} -setup {
+    set path [file join [temporaryDirectory] garbledstart.txt]
+    synthetic $path -ripple 0
+} -body {
+    lock::main [list $path 45 1.8 100e-9 zero]
+} -returnCodes error -match glob -result {*not a number*}
+
 test flag-locked {the stopping flag reads 1 once ten locked cycles are in} -setup {
     set path [file join [temporaryDirectory] flag_locked.txt]
     set flag [file join [temporaryDirectory] flag_locked.raw]
