@@ -6,7 +6,7 @@ and were given only the requirements and the plan. They worked cases by
 hand from the kit's model files and Liberty tables. The table keeps each
 fault they could show, what was changed, and the run that now covers it.
 Rows S1 to S3 come from a second reading of the plan and the
-specification.
+specification, and rows L1 to L4 from runs on the first landed design.
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +69,9 @@ specification.
      - rst_n clears the PFD, so both sources park in dum while reset is
        low. The lock bench refuses a run whose vctrl is not 0.8 V within
        10 mV at release.
-     - lock bench (vctrl at release); lock from vctrl = 0 after a 5 us
-       reset is pending
+     - lock bench (vctrl at release); lock_zero bench (rst_n low for
+       5 us with vctrl at 0 V, N = 50), row lock_from_zero at ss_hot and
+       ss_cold in CI and at every corner through make lock-zero
    * - R7
      - A loop locked to the wrong N passed the pulse-only lock test, and
        ripple read near zero on a rail.
@@ -106,8 +107,11 @@ specification.
        voltage is largest, so Iup sags above about 0.85 V.
      - blocks cp_mismatch at ss_hot
      - Saturation voltages are budgeted at ss_hot and thresholds at
-       ss_cold; the cp bench prints the least saturation margin.
-     - cp bench at ss_hot and ss_cold
+       ss_cold. The schematic kept at least 63 mV of margin (device
+       probes, before the core was drawn).
+     - cp bench on the extracted core at every corner (row cp_mismatch
+       over 0.5 to 1.1 V); the extracted netlist renames the devices, so
+       the margin itself is no longer printed
    * - S1
      - The logic is signed off at 250 MHz but is clocked at up to 375 MHz
        during acquisition, and d_cosim has no setup checks.
@@ -127,8 +131,50 @@ specification.
      - The mismatch row is for the extracted pump, but the cp and buffer
        benches would still read the schematic once the core is drawn.
      - false pass
-     - Once lo_cp is drawn, the cp and buffer benches and the model's
-       pump figures use its extracted netlist. Until then signoff
-       prints the row as met on the schematic, and the drawn core stands
-       on the pending list.
-     - pending (drawn core)
+     - lo_cp is drawn (layout/lo_cp.tcl) and has its layout key, so the
+       lock, cp and buffer benches simulate its extracted netlist.
+     - signoff/lo_cp.toml (DRC, LVS, cp_mismatch on the core alone);
+       lock, ripple, cp, cp_mismatch_mc and buffer rows in
+       signoff/lo_pll.toml
+   * - L1
+     - The divchain deck with vctrl at 0.4 V on a skewed process counted
+       20 VCO cycles a division at N = 41 (257 MHz), and ff_hot at the
+       floor did the same, so acquisition from 0.8 V, which undershoots
+       toward the floor, was caught there.
+     - blocks lock at ff_hot
+     - lo_presc: the clock PMOS of each first stage moved next to the
+       output, which ends the charge sharing that made the flop toggle
+       twice per clock, and weak keepers hold every floating node.
+     - divchain bench, vctrl ramped from 0 V to vdd, N = 41 and 50, every
+       corner (row divchain_miscount); also at eight crossed corners
+       through make crossed
+   * - L2
+     - At ff_cold the loop settled near 30 times the reference. The
+       prescaler's count flipped with the step control (47 with a 10 ps
+       bound, 29 to 39 with the loop's bypass, KLU, xtrtol = 7 and 50 ps).
+     - blocks lock at ff_cold
+     - Same cause and fix as L1. The lock and divchain decks read their
+       simulator settings from one include (spice/loop_options.spice),
+       so the settings that judge lock are the ones proven on the
+       prescaler.
+     - divchain bench under the loop's settings, every corner; lock rows
+       at ff_cold
+   * - L3
+     - A clean clone's CI took 3721 s and 434 core-minutes on 8 cores,
+       and one locking loop run 19 CPU-minutes, where the README said
+       8 minutes and 40 minutes in all.
+     - CI may not land on a smaller machine
+     - Every run of the lock bench now locks, so none runs to the
+       100-cycle ceiling. The lock and divchain decks write ngspice's
+       rusage to rusage.txt (device load is about 60% of a loop run's
+       time), and the README gives CI's wall time and core-minutes as
+       measured. The lock_zero runs at the slow corners still run to
+       the ceiling, since they do not lock (pending).
+     - CI run on a clean clone (README)
+   * - L4
+     - Bench stimulus was written in seven decks, and the ring-node wire
+       load of the VCO benches was missing from the top level.
+     - figures from a different circuit
+     - One include each under spice/ for the bias source, the LO loads,
+       the program pins and the ring wires, which the top level uses too.
+     - vco, iq, startup, divchain and lock decks read the same includes

@@ -26,18 +26,74 @@ The up source is ten 40/1 um PMOS units and the down source ten 20/2 um NMOS uni
 
 The buffer is a folded cascode with two input pairs. A native nfet_03v3_nvt pair (L = 0.6 um, 200 uA tail) covers the whole control range at 1.62 V and -40 C, where regular or low-Vt pairs leave a hole near 0.6 to 0.7 V. A pfet_01v8_lvt pair (100 uA tail) adds gain at the bottom of the range. The pairs fold into 240 uA top sources and a cascoded NMOS mirror. About 10 pF of MIM on dum sets the dominant pole, and it also holds dum through the switching.
 
+### Layout
+
+layout/lo_cp.tcl draws the core in Magic from the kit's own device generators (`make layout` writes build/lo_cp.gds), and every bench that holds lo_cp simulates its extracted netlist. The devices sit in seven rows with metal1 channels between them, and metal2 spines on the left join each net's tracks.
+
+| Row | Contents | Order |
+|---|---|---|
+| 1 | down source array with its replica units | D U R U U U R U B U R U U U R U D |
+| 2 | down switches, buffer and bias NMOS | out and dum switches mirrored about their cascode |
+| 3 | native input pair | D A B B A A X B B A B A D |
+| 4 | low-Vt input pair, in its own well on tail_p | D A B B X A A B D |
+| 5 | up switches, replica and bias PMOS | out and dum switches mirrored about their cascode |
+| 6 | buffer PMOS | mirrored about the centre |
+| 7 | up source array with its replica units | D U R U U G U R U S U R U B U U R U D |
+
+In the source rows U is an output unit, R a replica unit, and B, G and S are bias and generator devices. In the pair rows A and B are the two halves of the pair and X a centre dummy. D is an end dummy. Each dummy has every terminal on its bulk net, so LVS drops it. The eight compensation MIM units lie over rows 2 to 6, with their bottom plates in one metal3 sheet on vss and their top plates joined in metal4 down to the dum spine. The cell is 76.2 x 246.0 um (18,731 um2), and its extracted wiring adds 2.6 pF over all its nets.
+
+![lo_cp layout](lo_cp_layout.png)
+
 ## Loop filter (lo_lpf)
 
-R1 is two 3.6 kOhm res_high_po segments in parallel (about 1.8 kOhm) in series with C1, 500 pF, and C2 is 40 pF, all to vss. Both capacitors are cap_mim_m3_1 in 30 x 30 um units, about 270,000 um2 in all.
+R1 is two 3.6 kOhm res_high_po segments in parallel (about 1.8 kOhm) in series with C1, 700 pF, and C2 is 45 pF, all to vss. Both capacitors are cap_mim_m3_1 in 30 x 30 um units, 414 units and about 373,000 um2 in all.
 
 The values come from the second-order charge-pump PLL equations, with the Kvco that the VCO gives (0.63 GHz/V at ss_hot, 1.14 at tt, 1.48 at ff_cold):
 
     wn = sqrt(Icp Kvco / (2 pi N (C1 + C2)))     (Kvco in rad/s/V)
     zeta = (R1 C1 / 2) wn
 
-At tt and N = 45 this gives fn = 345 kHz and zeta = 0.98, for a closed-loop bandwidth of 0.84 MHz. The bandwidth runs from 0.53 MHz (ss_hot, N = 50, R1 high) to 1.03 MHz (ff_cold, N = 40, R1 low). These follow from the two equations above; the sampled loop's gain and phase margins at every corner and N belong to the model bench, which is not built yet.
+At tt and N = 45 this gives fn = 293 kHz and zeta = 1.16. These averaged figures hide the spread at the lock points, which the next section takes up.
 
-C2 is larger than the plan's 10 pF because of the ripple row. The ripple is taken over the first ten locked cycles, and a locked cycle may still carry up to about 0.75 ns of phase error. 100 uA for 0.75 ns moves 40 pF by under 2 mV.
+C2 is larger than the plan's 10 pF because of the ripple row. The ripple is taken over the first ten locked cycles, and a locked cycle may still carry up to about 0.75 ns of phase error. 100 uA for 0.75 ns moves 45 pF by 1.7 mV, and 40 pF at the low cap corner by 1.9 mV. C1 stays about 15 times C2, so that the C2 pole sits well above the crossover.
+
+### Sampled loop at the worst corner
+
+The PFD samples the phase once per reference period, which we treat as half a period of delay (50 ns) in the open-loop gain. The open loop is then
+
+    L(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / (N s)) exp(-s T / 2)
+    Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 Cs)),   Cs = C1 C2 / (C1 + C2)
+
+and the phase margin is what is left of 180 degrees at the crossover: the zero's lead, less the C2 pole and the delay. Kvco must be taken where the loop locks, not averaged over 0.5 to 1.1 V, because the tuning curve bends at the V-to-I threshold. From the vco bench (`signoff sim signoff/lo_pll.toml vco`, every corner), the slope at 400 MHz is 1.34 GHz/V at ff_cold, against an average of 1.47 GHz/V, and at 500 MHz it is 0.43 GHz/V at ss_hot, where the curve bends toward the ring's top speed.
+
+The tightest case is ss_cold at N = 40, where R1 and C are high (R1 = 2.05 kOhm, C1 = 781 pF, C2 = 50.2 pF) and Kvco at 400 MHz is still 1.01 GHz/V:
+
+| Quantity | Value |
+|---|---|
+| fn, from wn = sqrt(Icp Kvco / (N (C1 + C2))) | 277 kHz |
+| zeta = R1 C1 wn / 2 | 1.39 |
+| Zero 1 / (2 pi R1 C1) | 100 kHz |
+| C2 pole 1 / (2 pi R1 Cs) | 1.65 MHz |
+| Crossover fc, where abs(L) = 1 | 716 kHz |
+| Zero's lead at fc, atan(fc / fz) | 82.1 deg |
+| C2 pole's lag at fc | 23.5 deg |
+| Delay at fc, 360 fc T / 2 | 12.9 deg |
+| Phase margin, 82.1 - 23.5 - 12.9 | 45.7 deg |
+| Gain margin, at the -180 degree frequency | 12.3 dB |
+
+The same arithmetic over every corner and N gives:
+
+| Corner | N | Kvco at lock (GHz/V) | fc (kHz) | zeta | Phase margin (deg) | Gain margin (dB) |
+|---|---|---|---|---|---|---|
+| tt | 40 / 50 | 1.04 / 1.15 | 677 / 607 | 1.18 / 1.11 | 49.3 / 51.1 | 13.3 / 14.4 |
+| ss_hot | 40 / 50 | 0.75 / 0.43 | 553 / 276 | 1.20 / 0.81 | 51.3 / 55.7 | 14.9 / 21.7 |
+| ss_cold | 40 / 50 | 1.01 / 0.98 | 716 / 575 | 1.39 / 1.23 | 45.7 / 50.6 | 12.3 / 14.5 |
+| ff_hot | 40 / 50 | 0.96 / 1.20 | 562 / 562 | 0.91 / 0.91 | 51.9 / 51.9 | 15.5 / 15.5 |
+| ff_cold | 40 / 50 | 1.34 / 1.64 | 758 / 744 | 1.07 / 1.06 | 48.6 / 48.9 | 12.7 / 12.8 |
+
+Every case keeps at least 45 degrees and 12 dB. The delay costs about half as much phase as the C2 pole, so the margin is set by the ratio of the bandwidth to the 10 MHz reference and by C1 / C2. This is a linear estimate. The model bench is to print the same margins from its own sampled model.
+
+Two smaller filters were tried first and dropped (doc/attempts/). C1 500 pF with C2 40 pF and R1 1.8 kOhm, the filter of the first landing, gave zeta 0.76 at ff_hot, where the phase error overshot after acquisition and the ripple over the first locked cycles read 5.04 mV at N = 50. Raising R1 to 2.0 kOhm with C2 at 45 pF mended ff_hot but cost phase margin (40 degrees at ss_cold, N = 40), and at ss_hot, N = 50, the loop then met the lock test while vctrl was still settling, so its ripple read 4.44 mV. The larger C1 slows every lock, which matters most for the lock from 0 V (doc/design_notes.md).
 
 ## VCO (lo_vco)
 
@@ -66,6 +122,8 @@ Two static flip-flops of six NAND gates each, with D held high, are clocked by i
 ## Prescaler (lo_presc)
 
 A two-flop TSPC state machine clocked at the VCO frequency. With A and B as the flop states, the next A is NOR(A, B) and the next B is A and p0 and mod_in, so the cell divides by 3 for one output period when p0 and mod_in are both high, and by 2 otherwise. fo rises on the same clock edge that samples mod_in and p0.
+
+Each flop is a true single-phase chain of three stages (clocked pull-up, precharged evaluate, clocked output). In both first stages the clock PMOS is the device next to the output, so the node between the data PMOS and the clock PMOS cannot share its charge with the output while clk is high. Weak keepers (0.42/1 um) hold the nodes that the clock leaves floating: the precharged a2 and b2 through a PMOS gated by na and nb, and the flop outputs na and nb through a weak inverter from a and b. The cell therefore keeps its state for any clock period, and the divchain bench counts through it from the VCO floor to its ceiling.
 
 ## Divider logic (rtl/lo_divider.sv)
 

@@ -24,7 +24,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Ceiling and Kvco not within budget.** The ring's frequency per unit of stage current at the ceiling is about 1.7 times higher at ff_cold than at ss_hot, so no flat ceiling current holds f(1.1 V) above 560 MHz at ss_hot and f(vdd) below 750 MHz at ff. Coverage was kept, since it is a locked row. f(vdd) is 813 MHz at tt and 992 MHz at ff_cold, and Kvco spreads from 0.63 to 1.48 GHz/V. The loop filter was redesigned for this spread (below), and the divchain bench counts through the prescaler at the ceiling.
 
-**Ring node load differs between benches.** The vco, iq and startup benches put 3 fF of wire on every ring node beside the leaf's own 2 fF, while the top level adds none between lo_vco and lo_lobuf. The VCO therefore runs 2 to 6% faster in the lock and divchain benches than on the vco bench (850 against 813 MHz at tt and vctrl = vdd, 1022 against 992 MHz at ff_cold). This is still open: the two must be made the same, and the ring's real wire taken from the drawn VCO.
+**Ring node load differed between benches.** The vco, iq and startup benches put 3 fF of wire on every ring node beside the leaf's own 2 fF, while the top level added none between lo_vco and lo_lobuf. The VCO therefore ran 2 to 6% faster in the lock and divchain benches than on the vco bench (850 against 813 MHz at tt and vctrl = vdd, 1022 against 992 MHz at ff_cold). The ring wires are now one subcircuit, lo_ring_wires in spice/lo_ring_wires.spice, which the top level and every bench that holds the VCO place between lo_vco and lo_lobuf, so all of them simulate the same ring. The vco bench is unchanged, and the divchain bench at tt and vctrl = vdd now reads 802.5 MHz (850 MHz before). The 3 fF per node stays an estimate until the VCO is drawn.
 
 ## PFD, prescaler and divider logic
 
@@ -34,14 +34,24 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Complement crossing late.** With a 0.84 um PMOS in the transmission gate, upb fell 22 ps after up rose. A 1.26 um PMOS brings both edges within 14 ps at tt.
 
+**Prescaler toggled on every clock near the VCO floor.** At ff_hot with vctrl = 0 (VCO at 250 MHz, clk high for about 2 ns) the divchain deck counted 20 VCO cycles a division at N = 41, and so did sf at vctrl = 0.4 V. The internal nodes showed why. After a rising clk edge flop A's output na fell, which turned on the first stage's data PMOS and joined its middle node a1s, still at vdd from the low phase, to the floating a1. Charge sharing lifted a1 from 0 to 0.68 V. With the low ff threshold at 125 C, the evaluate device then drained the precharged a2 from 2.15 to 0.74 V within 0.7 ns, and na went high again before clk fell. The flop toggled twice per clock, so fo followed clk. At higher VCO frequencies the high phase ended first, which is why the ceiling counted right.
+
+At ff_cold the threshold is higher, so a2 sagged more slowly and sat near the next stage's switching point when clk fell. The outcome then hung on step control. In a scratch run at 263 MHz and N = 47, the loop's settings (bypass, KLU, xtrtol = 7, 50 ps bound) gave 29 to 33 VCO cycles a division, and a 10 ps bound without bypass gave 47. This was the no-lock at ff_cold: the loop settled near 30 times the reference.
+
+The clock PMOS of both first stages now sits next to the output (vdd, data PMOS, clock PMOS, a1), so nothing can share charge with a1 or b1 while clk is high. Weak keepers (0.42/1 um) hold every node that would otherwise float: a2 and b2 through a PMOS gated by na and nb while clk is high, and na and nb through a weak inverter from a and b while clk is low (b is a new small inverter on nb). The same scratch runs count N in every division with either setting, and the divchain bench now ramps vctrl from 0 V to vdd under the loop's own settings at every corner.
+
 ## Loop
 
-**No lock at the ff corners.** At ff_hot both lock runs (N = 40 and 50), and at ff_cold the run at N = 40, pulled vctrl toward 0 V with dn pulses of 40 to 99 ns in most cycles, while the VCO fell toward its floor (263 MHz at ff_hot). At ff_cold, N = 50, the loop hovered near 0.55 V with pulses of 3 to 15 ns that changed side from cycle to cycle, and it had not locked after 100 cycles.
+**No lock at the ff corners (mended).** At ff_hot both lock runs (N = 40 and 50), and at ff_cold the run at N = 40, pulled vctrl toward 0 V with dn pulses of 40 to 99 ns in most cycles, while the VCO fell toward its floor (263 MHz at ff_hot). At ff_cold, N = 50, the loop hovered near 0.55 V with pulses of 3 to 15 ns that changed side from cycle to cycle, and it had not locked after 100 cycles.
 
-The divchain deck with vctrl held at 0 V instead of vdd counted 20 VCO cycles a division at N = 41 and ff_hot, so there the prescaler toggles on every clock cycle and the divider runs twice too fast. The TSPC cell holds its state on dynamic nodes for half a clock period, about 1.9 ns at the floor; leakage at 125 C on the fast corner is the likely cause, and the nodes have not been probed yet. The fix is in lo_presc (keepers on the dynamic nodes, or static latches in the state path), with a divchain row at the floor beside the one at the ceiling.
-
-The same deck counted correctly at the floor at ff_cold, so the ff_cold failures have another cause, not found yet. Kvco is steepest there (1.47 GHz/V on average, more near the lock point), which lowers the sampled loop's phase margin, and miscounts at frequencies between the floor and the ceiling have not been ruled out. Until both are solved the lock and ripple rows stand on the pending list.
+Both came from the prescaler ("Prescaler toggled on every clock near the VCO floor", above). At ff_hot it divided by one near the floor, where acquisition from 0.8 V undershoots. At ff_cold it miscounted only under the loop's own simulator settings, which the divchain deck of that time did not use. With lo_presc mended, every corner locks (`signoff sim signoff/lo_pll.toml lock`, first run with the extracted core: ff_hot 25 and 19 cycles, ff_cold 20 and 16 cycles at N = 40 and 50).
 
 **Loop run far over its CPU budget.** The first whole-loop run at tt advanced about 0.3 to 0.4 s per ns of simulated time, so 100 reference cycles would have taken about an hour. ngspice sets trtol to 1 for the whole circuit once it holds XSPICE devices, and a 20 ps print step bounded every step. With `set xtrtol=7`, a 50 ps step bound, device bypass and KLU, the run is about three times faster and follows the same acquisition (in scratch runs of the first 220 ns after release at tt, with the first filter, dn pulses stayed within 0.6 ns and vctrl within 1.2 mV of a run with the defaults). reltol = 3e-3 was tried first and dropped, since it moved the acquisition within 200 ns. The bench also stops itself: it runs in steps of five reference cycles, runs the lock detector after each, and ends once ten locked cycles are in. A run that locks now takes about 8 minutes with eight runs sharing eight cores; one that never locks goes to 100 cycles and takes about 20.
+
+**Where a loop run's time goes.** The lock deck writes ngspice's rusage to rusage.txt. For the run at tt, N = 50, with the extracted core (`signoff sim signoff/lo_pll.toml lock`, first run with the extracted core, 23 cycles to lock), 732 s of analysis split into 452 s of device load (62%), 124 s of matrix factoring, 36 s of solving and 27 s of truncation-error control. The circuit has 2243 equations, most of them nodes of the extracted core. Of 218,719 timepoints, 69,487 (32%) were rejected, and each accepted one took 6.3 Newton iterations. The locking runs took 590 to 1470 s of CPU each, the longest at ss_hot, N = 50, which locks last (53 cycles). No setting beyond those proven on the prescaler was tried, so the time was brought down only by making every corner lock: no run goes on to the 100-cycle ceiling any more.
+
+**Ripple at ff_hot, then at ss_hot.** With the extracted core in the loop, ff_hot at N = 50 locked at cycle 19 but its ripple read 5.04 mV. The phase error overshot after acquisition: the last dn pulses (655 ps) were followed by up pulses of 500 to 990 ps that decayed over the whole ten-cycle window, so vctrl drifted by about 3 mV on top of the 2 mV steps that each pulse made on C2. At ff_hot R1 and C are both low, and zeta at the lock point came to 0.76. Raising R1 to 2.0 kOhm with C2 at 45 pF brought that case to 2.20 mV, but then ss_hot at N = 50 read 4.44 mV. The faster loop met the lock test there while vctrl was still settling, and with Kvco only 0.43 GHz/V at that lock point the last few tenths of a percent of frequency are several millivolts. C1 went to 700 pF and C2 to 45 pF with R1 back at 1.8 kOhm, which raises zeta everywhere (0.91 at ff_hot) and keeps 45 degrees in the sampled loop. The three filters are recorded under doc/attempts/, and the price (more MIM, slower lock) in doc/design.md.
+
+**No lock from 0 V within 80 cycles at the slow corners.** The lock_zero bench holds rst_n low for 5 us with the filter empty and then releases the loop at N = 50. With the filter of the time (R1 1.8 kOhm, C1 500 pF, C2 40 pF), ff_cold locked at cycle 61, while ss_hot had not locked after 100 cycles, and ss_cold had not locked by cycle 80, where that run was stopped (scratch runs of `signoff sim signoff/lo_pll.toml lock_zero`). The time goes into charging the filter (540 pF then, 745 pF now) from 0 V to the lock point with 100 uA, which the PFD delivers at about 70% duty while the divider is slow: 0.9 V took about 70 reference cycles before any settling, and takes about 95 with the present filter. ss_hot is worst, because it locks highest (0.91 V) and its Kvco there is only 0.43 GHz/V, where the tuning curve bends toward the ring's top speed, so its settling is slow too (53 to 56 cycles even from 0.8 V). The planned filter (C1 190 pF) would have charged in about 25 cycles, but C1 grew to 500 and then 700 pF for the ripple row. A fix needs either a faster start (the filter preset to a mid-range level while rst_n is low) or a VCO whose lock point at ss_hot sits lower on a steeper slope. Neither is built, and the row stands on the pending list with its figures.
 
 **Ripple over the first locked cycles.** With the planned filter (R1 3.7 kOhm, C1 190 pF, C2 10 pF) and the Kvco that the VCO came out with, the loop locked at tt, N = 45, in 19 cycles, but ripple_mv read 9.55 mV. The ripple over the first ten locked cycles is set by the phase error still left then. A locked cycle may carry up to about 0.75 ns of error, and 100 uA for 0.75 ns moves a 10 pF C2 by 7.5 mV. C2 went to 40 pF. C1 went to 500 pF, so that C2 stays under a tenth of it, and R1 to 1.8 kOhm, which keeps zeta between 0.8 and 1.0 over the Kvco spread and the bandwidth between 0.5 and 1 MHz. The filter's MIM area is now about 270,000 um2, well over the plan's 100,000 um2.

@@ -12,6 +12,8 @@ Facts about the tools that cost time to find here, beside the ones the team alre
 - `.ic` without `uic` holds the nodes only while the operating point is found, and then frees them. `alterparam` with `reset` re-evaluates the `.ic` expressions and keeps the sample's mismatch.
 - nfet_03v3_nvt has model bins for L from 0.5 to 0.908 um only; L = 1 um stops ngspice with "could not find a valid modelname".
 - ngspice sets trtol to 1 for the whole circuit when it holds XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), so `.options trtol` has no effect there. `set xtrtol=7` in the control block puts it back. The print step of `tran` also bounds every step.
+- A `.control` block inside an `.include`d file runs, before the deck's own block. spice/loop_options.spice uses this to give the lock and divchain decks one set of simulator settings, with `set xtrtol=7` among them.
+- `rusage all > file` writes ngspice's time and iteration counts to a file, out of the run log.
 - For the whole loop, `set xtrtol=7`, a 50 ps step bound, `bypass=1` and `klu` ran about three times faster than the defaults on the same trajectory. `reltol=3e-3` was faster still but changed the acquisition. About two thirds of the time goes into loading the devices.
 
 ## signoff

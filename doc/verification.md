@@ -1,30 +1,52 @@
 # Verification
 
-Every bench is a plain ngspice deck under benches/, run by `signoff` at the five corners of the locked limits (tt; ss at 1.62 V, -40 and 125 C; ff at 1.98 V, -40 and 125 C), with fixed-seed mismatch runs where a row asks for them. A Tcl script under scripts/ reads what the deck wrote and prints the figures. The analog leaves are simulated from their xschem netlists, with the kit's junction areas and estimated wire loads; nothing is drawn yet.
+Every bench is a plain ngspice deck under benches/, run by `signoff` at the five corners of the locked limits (tt; ss at 1.62 V, -40 and 125 C; ff at 1.98 V, -40 and 125 C), with fixed-seed mismatch runs where a row asks for them. A Tcl script under scripts/ reads what the deck wrote and prints the figures. The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it simulates its extracted netlist (capacitance only). The other analog leaves are simulated from their xschem netlists, with the kit's junction areas and estimated wire loads.
+
+Stimulus and loads that several benches share are written once under spice/ and included by each of them: the 10 uA ibias source with its 10 MOhm (bench_bias.spice), the 100 fF LO loads (lo_loads.spice), the program pins set from .param n (program_bits.spice) and the 3 fF ring-node wires (lo_ring_wires.spice). The top level places the same ring wires, so the VCO on the vco, iq, startup and divchain benches is the one in the loop.
 
 | Bench | Circuit | Stimulus | Figures |
 |---|---|---|---|
 | lock | whole macro (spice/lo_pll.spice), logic in Icarus through d_cosim | reference from 50 Ohm with 0.5 ns edges, ibias 10 uA with 10 MOhm, rst_n low for 100 ns with vctrl charged to 0.8 V, 100 fF on each LO pin | lock_cycles, ripple_mv, pulse_ps, power_mw |
-| cp | lo_bias and lo_cp, out forced over 0.5 to 1.1 V | up alone, then dn alone, steered to out | mismatch_pct, icp_ua, sat_margin_mv |
+| lock_zero | the lock deck | as lock, but rst_n low for 5 us with vctrl, the filter and dum at 0 V, N = 50 | lock_cycles |
+| cp | lo_bias, lo_cp and lo_lpf, out forced over 0.5 to 1.1 V | up alone, then dn alone, steered to out | mismatch_pct, icp_ua |
+| cp (lo_cp.toml) | lo_cp alone | iref sunk by 10 uA with 10 MOhm, out forced over 0.5 to 1.1 V, switch gates from 1 kOhm | mismatch_pct, icp_ua |
 | buffer | lo_bias and lo_cp idle, out driven with its filter | AC on out at 0.5 to 1.1 V in 0.05 V steps; 120 uA forced into and out of dum | pm_deg, track_mv |
 | vco | lo_bias, lo_vco, lo_lobuf | vctrl from 0 V to vdd in 0.1 V steps | f_low_mhz, f_high_mhz, f_max_mhz, kvco |
 | iq | lo_bias, lo_vco, lo_lobuf | vctrl searched to give 450 MHz in each sample | error_deg |
 | startup | lo_bias, lo_vco, lo_lobuf | vdd ramped from 0 in 1 us; ring released from the alternate stalled state, both polarities, at vctrl = 0 and 0.5 V | bias_ns, vco_ns |
-| divchain | lo_bias, lo_vco at vctrl = vdd, lo_lobuf, lo_presc, the logic, lo_pfd as load | N = 41 and 50 | miscount |
+| divchain | lo_bias, lo_vco, lo_lobuf, lo_presc, the logic, lo_pfd as load | vctrl held at 0 V for 400 ns, ramped to vdd over 1.5 us and held there, N = 41 and 50, under the lock deck's simulator settings | miscount |
 
 ## Lock
 
-Reference cycle k is the window from half a period before the k-th rising edge of ref_in after release to half a period after it. A cycle is clean when up and dn each pulse exactly once in it and both pulses are under 1 ns. lock_cycles is the first cycle that starts ten clean cycles in a row over which the LO's mean frequency, from its first to its last rising zero crossing, is n x 10 MHz within 0.1%, and vctrl stays at least 0.1 V from both rails. Over those ten cycles, ripple_mv is the peak-to-peak of vctrl, pulse_ps the mean of the shorter pulse of each cycle (the reset pulse), and power_mw the mean supply current times vdd. A run whose vctrl is not 0.8 V within 10 mV at release fails, and so does a run with no lock.
+Reference cycle k is the window from half a period before the k-th rising edge of ref_in after release to half a period after it. A cycle is clean when up and dn each pulse exactly once in it and both pulses are under 1 ns. lock_cycles is the first cycle that starts ten clean cycles in a row over which the LO's mean frequency, from its first to its last rising zero crossing, is n x 10 MHz within 0.1%, and vctrl stays at least 0.1 V from both rails. Over those ten cycles, ripple_mv is the peak-to-peak of vctrl, pulse_ps the mean of the shorter pulse of each cycle (the reset pulse), and power_mw the mean supply current times vdd. A run whose vctrl is not at its start level (0.8 V, or 0 V for lock_zero) within 10 mV at release fails, and so does a run with no lock.
 
-The deck stops itself. It runs in steps of five reference cycles from cycle 15, runs the lock detector on what it has after each step, and ends once the detector has seen ten locked cycles, or after 100 cycles. The loop run uses device bypass, KLU, trtol 7 in place of the 1 that ngspice sets for circuits with XSPICE devices, and a 50 ps step bound. Together they run about three times faster than ngspice's defaults and follow the same acquisition over the first 200 ns after release. The other benches keep the defaults.
+The deck stops itself. It runs in steps of five reference cycles from cycle 15, runs the lock detector on what it has after each step, and ends once the detector has seen ten locked cycles, or after 100 cycles. The loop run uses device bypass, KLU, trtol 7 in place of the 1 that ngspice sets for circuits with XSPICE devices, and a 50 ps step bound, all from spice/loop_options.spice. Together they run about three times faster than ngspice's defaults. The divchain deck reads the same file, so the prescaler and the logic are shown to count right under exactly these settings, from the VCO floor to its ceiling, at every corner. The other benches keep the defaults. The deck also writes ngspice's rusage to rusage.txt in its run folder.
 
 ## Other figures
 
-- mismatch_pct is 100 (Iup - Idn) over their mean, at the output voltage where it is largest in magnitude, sign kept. sat_margin_mv is the least drain-source voltage above saturation of the pump's mirror and cascode devices over the sweep, read from the devices' own vds and vdsat.
+- mismatch_pct is 100 (Iup - Idn) over their mean, at the output voltage where it is largest in magnitude, sign kept. The extracted netlist renames the devices, so the pump's saturation margins are no longer read from their vds and vdsat. A source that left saturation would show as a sagging current and so in mismatch_pct.
 - pm_deg is the least phase margin of L = T / (1 - T), T = v(dum) / v(out), over the control range. track_mv is the largest abs(v(dum) - v(out)) with 1.2 x ICP forced either way.
 - kvco is the slope between the control voltages at which the tuning curve first passes 400 and 500 MHz.
 - error_deg is the phase of Q after I minus 90 degrees, from differential zero crossings, averaged over rising and falling crossings.
 - bias_ns is the time after which the VCO's floor current stays within 10% of its final value, and vco_ns the time to ten full-swing cycles of i_p, the worse of the ramp and the four releases.
-- miscount is the largest departure of the VCO cycles per div_out period from N, sign kept, over four divisions after the first one that follows reset.
+- miscount is the largest departure of the VCO cycles per div_out period from N, sign kept, over every division after the first one that follows reset (14 to 23 divisions over the ramp). The script also prints the lowest and highest VCO frequency over single divisions, so the run shows that it reached the floor and the ceiling.
 
 The measurement scripts have tcltest cases in tests/cases/ with known answers, worst-case picks in both orders, and missing or garbled input.
+
+## Crossed corners
+
+`make crossed` runs the cp, buffer, vco, iq, startup and divchain benches at eight corners that the five sign-off corners leave out. Their configuration, signoff/crossed/lo_crossed.toml, sits below signoff/ so that CI, which runs every signoff/*.toml, does not take it up. It cannot include the locked limits, because they set the corners, so it repeats the rows with the same limits. iq runs one sample without mismatch, and startup runs at the corner's own temperature. Resistors and capacitors are nominal unless the table says otherwise.
+
+The cp to startup columns come from one run of `make crossed` before the divchain bench was added to it (9 minutes with `-j 2`), and the divchain column from `signoff sim signoff/crossed/lo_crossed.toml divchain --at n=41 -j 3` with the mended prescaler. N = 50 was not run there, to save time, since N = 41 exercises both the divide-by-2 and the divide-by-3 path. Every row was met on the schematics. Before the prescaler was mended, sf at vctrl = 0.4 V counted 20 VCO cycles a division at N = 41 (doc/design_notes.md).
+
+| Corner | Process | vdd (V) | Temp (C) | R and C | Mismatch (%) | Buffer PM (deg) | f at 0.5 V (MHz) | f at 1.1 V (MHz) | I/Q error (deg) | Bias start-up (ns) | VCO start-up (ns) | Divider miscount, N = 41 (VCO over the ramp, MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| limit | | | | | within 3 | at least 60 | at most 400 | at least 500 | within 4 | at most 1000 | at most 1000 | 0 |
+| ss_fastsupply_cold | ss | 1.98 | -40 | nominal | -0.16 | 82.9 | 244.2 | 782.9 | -0.06 | 524.5 | 813.1 | 0 (239 to 842) |
+| ff_slowsupply_hot | ff | 1.62 | 125 | nominal | -0.17 | 85.1 | 295.6 | 723.4 | -0.11 | 456.2 | 817.9 | 0 (242 to 733) |
+| sf | sf | 1.8 | 27 | nominal | -0.15 | 84.3 | 266.5 | 796.8 | -0.07 | 570.4 | 817.6 | 0 (242 to 815) |
+| fs | fs | 1.8 | 27 | nominal | -0.12 | 84.0 | 232.1 | 736.8 | -0.09 | 433.0 | 818.1 | 0 (220 to 792) |
+| ss_rclow_hot | ss | 1.62 | 125 | low | -0.14 | 84.2 | 232.7 | 584.2 | -0.06 | 551.0 | 820.0 | 0 (204 to 593) |
+| ss_rclow_cold | ss | 1.62 | -40 | low | -0.13 | 82.5 | 235.7 | 699.9 | -0.04 | 639.5 | 814.7 | 0 (232 to 736) |
+| ff_rchigh_cold | ff | 1.98 | -40 | high | -0.17 | 84.0 | 271.3 | 925.4 | -0.09 | 446.1 | 816.2 | 0 (262 to 991) |
+| ff_rchigh_hot | ff | 1.98 | 125 | high | -0.18 | 85.4 | 318.0 | 837.8 | -0.15 | 374.8 | 822.5 | 0 (251 to 862) |
