@@ -10,48 +10,57 @@ gerfalcon-lo is a hard integer-N PLL macro on SKY130. It gives a sub-GHz receive
                               │ mod1, p0q ───────────────────────────────────► lo_presc
 ```
 
-doc/design.md describes each block and the loop, doc/design_review.rst the review of the plan, and doc/design_notes.md the failures met on the way.
+doc/design.md describes each block and the loop, doc/design_review.rst the review of the plan and of the first landing, and doc/design_notes.md the failures met on the way.
 
 ## Results
 
-All figures are from the schematics with estimated wire loads; nothing is drawn yet, so no figure is from an extracted layout. The lock, ripple, pulse and power figures come from `signoff sim signoff/lo_pll.toml lock` (every corner, N = 40, 45 and 50), the VCO figures from `signoff sim signoff/lo_pll.toml vco` (every corner), and the rest from `signoff run signoff/lo_pll.toml`, all run on 2026-12-19 while this tree was finished. CI reruns every one of them. The divider logic runs in Icarus through d_cosim in every loop run.
+The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it simulates its extracted netlist (capacitance only); those rows are marked "extracted". Every other block is simulated from its schematic with estimated wire loads. The loop figures come from `signoff sim signoff/lo_pll.toml lock` (every corner, N = 40 and 50, and tt at N = 45 for power), the pump and buffer figures from `signoff sim signoff/lo_pll.toml cp buffer`, the pump core alone from `signoff run signoff/lo_cp.toml`, the VCO figures from `signoff sim signoff/lo_pll.toml vco` and the divider figures from `signoff sim signoff/lo_pll.toml divchain`, all run on 2026-12-20 on the circuits as committed. The pump and buffer runs still had an earlier loop filter on out, which does not enter their figures because a source holds out, and the vco and divchain benches hold no filter. The I/Q and start-up figures are from the runs of 2026-12-19 on the same VCO, LO buffer and bias. CI reruns every one of them. The divider logic runs in Icarus through d_cosim in every loop run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Lock from 0.8 V, N = 40 / 50 (cycles) | at most 80 | 20 / 13 | 34 / 36 | 22 / 37 | no lock / no lock | no lock / no lock |
-| Ripple at lock, N = 40 / 50 (mV) | at most 3 | 2.91 / 2.38 | 1.99 / 1.89 | 2.25 / 1.88 | none | none |
-| Reset pulse at lock, N = 40 / 50 (ps) | 200 to 600 (budget) | 301 / 297 | 417 / 467 | 281 / 366 | none | none |
-| Power at 450 MHz (mW) | at most 10 | 4.23 | | | | |
-| Up/down mismatch (%) | within 3 | -0.14 | -0.14 | -0.13 | -0.18 | -0.17 |
-| Up/down mismatch, 3 sigma of 30 samples (%) | within 6 | -3.26 to 2.85 | | | | |
-| Buffer phase margin (deg) | at least 60 | 84.2 | 85.5 | 84.2 | 84.1 | 82.4 |
+| Lock from 0.8 V, N = 40 / 50 (cycles), extracted | at most 80 | 46 / 25 | 42 / 56 | 15 / 62 | 43 / 34 | 36 / 29 |
+| Ripple at lock, N = 40 / 50 (mV), extracted | at most 3 | 1.89 / 1.67 | 1.55 / 1.25 | 1.46 / 1.36 | 1.85 / 1.96 | 1.91 / 2.26 |
+| Reset pulse at lock, N = 40 / 50 (ps), extracted | 200 to 600 (budget) | 297 / 327 | 450 / 465 | 436 / 436 | 268 / 268 | 206 / 204 |
+| Power at 450 MHz (mW), extracted | at most 10 | 4.29 | | | | |
+| Lock from 0 V after a 5 us reset, N = 50 (cycles, project row), extracted | at most 80 | no lock in 100 | no lock in 100 | no lock in 100 | 88 | no lock in 100 |
+| Up/down mismatch, pump core alone (%), extracted | within 3 | -0.14 | -0.14 | -0.13 | -0.18 | -0.17 |
+| Up/down mismatch, in the pump bench (%), extracted | within 3 | -0.14 | -0.14 | -0.13 | -0.18 | -0.17 |
+| Up/down mismatch, 3 sigma of 30 samples (%), extracted | within 6 | -3.14 to 3.01 | | | | |
+| Buffer phase margin (deg), extracted | at least 60 | 83.6 | 85.0 | 83.6 | 83.6 | 81.8 |
 | VCO at vctrl = 0.5 V (MHz) | at most 400 | 246.9 | 232.2 | 235.7 | 320.0 | 271.3 |
 | VCO at vctrl = 1.1 V (MHz) | at least 500 | 776.6 | 566.3 | 660.0 | 874.1 | 991.6 |
 | I/Q error, 3 sigma of 30 samples (deg) | within 4 | -1.45 to 1.05 | | | | |
 | Bias start-up, worst of -40 and 125 C (ns) | at most 1000 | 532.6 | 639.5 | 639.5 | 446.0 | 446.0 |
 | VCO start-up, worst of -40 and 125 C (ns) | at most 1000 | 821.7 | 820.0 | 820.0 | 822.5 | 822.5 |
-| Divider miscount at the VCO ceiling, N = 41 and 50 (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Divider miscount, vctrl ramped 0 V to vdd, N = 41 and 50 (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| VCO range over that ramp (MHz) | | 230 to 813 | 204 to 593 | 232 to 736 | 251 to 862 | 262 to 991 |
+| lo_cp DRC errors (KLayout, Magic), LVS | 0, match | 0, 0, match | | | | |
 
-Mismatch runs are at tt only. The ss and ff start-up columns hold the same figures because the temperature sweep (`at = {temp = [-40, 125]}`) sets the temperature of both. Rows for the model, the divider's own bench and its flow are not built yet and stand in signoff/pending with everything else that is open. At ff_hot the loop does not lock, because the prescaler miscounts when the VCO runs near its floor there, and at ff_cold it does not lock at N = 40 or 50 either, for a reason not yet found (doc/design_notes.md, "No lock at the ff corners").
+Mismatch runs are at tt only. The ss and ff start-up columns hold the same figures because the temperature sweep (`at = {temp = [-40, 125]}`) sets the temperature of both. The lock from 0 V is a project row that no corner meets yet, because the 745 pF filter takes most of the 80 cycles to charge from 0 V (doc/design_notes.md); its ss_hot and ss_cold figures are from the CI run below, and the others from `signoff sim signoff/lo_pll.toml lock_zero` at tt, ff_hot and ff_cold, as `make lock-zero` runs it. Rows for the model, the divider's own bench and its flow are not built yet and stand in signoff/pending with everything else that is open. The sampled loop's margins at every corner are a hand calculation in doc/design.md, and doc/verification.md has the block benches at eight crossed corners (`make crossed`).
 
-One loop run at tt took about 8 minutes of wall time (483 s at N = 50, 479 s at N = 40) with eight loop runs sharing the eight cores, each on one thread. A run that does not lock goes on to the 100-cycle ceiling and takes about three times as long. The whole of CI (`.ci/run` in a clean clone with an empty HOME) took 2392 s, about 40 minutes, on this 8-core machine, and ended SIGNOFF OPEN.
+The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) took 4457 s (74 minutes) of wall time and 393 core-minutes of CPU (user and system time of every process it ran) on this 8-core machine, and ended SIGNOFF PASS for lo_cp and SIGNOFF OPEN for lo_pll. For its first 36 minutes three lock_zero runs outside CI shared the machine. The loop runs are most of it. A run of the lock bench takes 9 to 32 CPU-minutes (20 at tt, N = 45), 246 CPU-minutes for all eleven, and the two lock_zero runs, which run to the 100-cycle ceiling because they do not lock, take 35 and 37 CPU-minutes and start last, so they set the wall time. The ten divchain runs take about 4 CPU-minutes each. This is over the 60 minutes and 300 core-minutes aimed for, and a 2-core machine would need over three hours. Where a loop run's time goes is in doc/design_notes.md ("Where a loop run's time goes").
 
 ## Use
 
-    make lock    # the whole loop at tt, N = 45, with its figures
-    make test    # tcltest cases, then signoff run on every configuration in signoff/
+    make lock      # the whole loop at tt, N = 45, with its figures
+    make lock-zero # lock from 0 V after a 5 us reset, N = 50, every corner
+    make layout    # the drawn pump core, build/lo_cp.gds
+    make test      # tcltest cases, then signoff run on every configuration in signoff/
+    make crossed   # block benches at eight crossed corners, outside CI (doc/verification.md)
 
-`make` netlists the xschem leaves into build/ and compiles the divider logic for ngspice's d_cosim. The project needs the SKY130 PDK (sky130A under $PDK_ROOT), xschem, ngspice 45 with d_cosim, Icarus Verilog, tclsh and the `signoff` command. `signoff` is the project's sign-off: `make test` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row and every part not built yet.
+`make` netlists the xschem leaves into build/, draws the pump core with Magic and compiles the divider logic for ngspice's d_cosim. The project needs the SKY130 PDK (sky130A under $PDK_ROOT), xschem, Magic, ngspice 45 with d_cosim, Icarus Verilog, tclsh and the `signoff` command. `signoff` is the project's sign-off: `make test` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row and every part not built yet.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics, one block a file |
-| spice/ | hand-written top level (lo_pll.spice) and the d_cosim wrapper of the divider logic |
+| layout/ | Magic Tcl of the drawn pump core, and the script that renders its picture |
+| spice/ | hand-written top level (lo_pll.spice), the d_cosim wrapper of the divider logic, and the bias, loads, program pins and ring wires that the benches share |
 | rtl/ | divider logic and its d_cosim wrapper, SystemVerilog |
 | benches/ | ngspice decks, one a bench |
 | scripts/ | Tcl measurements that the benches run after ngspice |
 | tests/cases/ | tcltest cases of those measurements |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design description, review and notes |
+| tests/faults/ | planted faults, one patch each |
+| signoff/ | sign-off configurations (lo_pll, lo_cp), the locked limits, the pending list, and the crossed-corner configuration below crossed/ |
+| doc/ | design description, review, notes, verification, and the records of attempts on a row |

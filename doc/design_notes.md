@@ -52,6 +52,6 @@ Both came from the prescaler ("Prescaler toggled on every clock near the VCO flo
 
 **Ripple at ff_hot, then at ss_hot.** With the extracted core in the loop, ff_hot at N = 50 locked at cycle 19 but its ripple read 5.04 mV. The phase error overshot after acquisition: the last dn pulses (655 ps) were followed by up pulses of 500 to 990 ps that decayed over the whole ten-cycle window, so vctrl drifted by about 3 mV on top of the 2 mV steps that each pulse made on C2. At ff_hot R1 and C are both low, and zeta at the lock point came to 0.76. Raising R1 to 2.0 kOhm with C2 at 45 pF brought that case to 2.20 mV, but then ss_hot at N = 50 read 4.44 mV. The faster loop met the lock test there while vctrl was still settling, and with Kvco only 0.43 GHz/V at that lock point the last few tenths of a percent of frequency are several millivolts. C1 went to 700 pF and C2 to 45 pF with R1 back at 1.8 kOhm, which raises zeta everywhere (0.91 at ff_hot) and keeps 45 degrees in the sampled loop. The three filters are recorded under doc/attempts/, and the price (more MIM, slower lock) in doc/design.md.
 
-**No lock from 0 V within 80 cycles at the slow corners.** The lock_zero bench holds rst_n low for 5 us with the filter empty and then releases the loop at N = 50. With the filter of the time (R1 1.8 kOhm, C1 500 pF, C2 40 pF), ff_cold locked at cycle 61, while ss_hot had not locked after 100 cycles, and ss_cold had not locked by cycle 80, where that run was stopped (scratch runs of `signoff sim signoff/lo_pll.toml lock_zero`). The time goes into charging the filter (540 pF then, 745 pF now) from 0 V to the lock point with 100 uA, which the PFD delivers at about 70% duty while the divider is slow: 0.9 V took about 70 reference cycles before any settling, and takes about 95 with the present filter. ss_hot is worst, because it locks highest (0.91 V) and its Kvco there is only 0.43 GHz/V, where the tuning curve bends toward the ring's top speed, so its settling is slow too (53 to 56 cycles even from 0.8 V). The planned filter (C1 190 pF) would have charged in about 25 cycles, but C1 grew to 500 and then 700 pF for the ripple row. A fix needs either a faster start (the filter preset to a mid-range level while rst_n is low) or a VCO whose lock point at ss_hot sits lower on a steeper slope. Neither is built, and the row stands on the pending list with its figures.
+**No lock from 0 V within 80 cycles at the slow corners.** The lock_zero bench holds rst_n low for 5 us with the filter empty and then releases the loop at N = 50. With the filter of the time (R1 1.8 kOhm, C1 500 pF, C2 40 pF), ff_cold locked at cycle 61, while ss_hot had not locked after 100 cycles, and ss_cold had not locked by cycle 80, where that run was stopped (scratch runs of `signoff sim signoff/lo_pll.toml lock_zero`). The time goes into charging the filter (540 pF then, 745 pF now) from 0 V to the lock point with 100 uA, which the PFD delivers at about 70% duty while the divider is slow: 0.9 V took about 70 reference cycles before any settling, and takes about 95 with the present filter. ss_hot is worst, because it locks highest (0.91 V) and its Kvco there is only 0.43 GHz/V, where the tuning curve bends toward the ring's top speed, so its settling is slow too (53 to 56 cycles even from 0.8 V). The planned filter (C1 190 pF) would have charged in about 25 cycles, but C1 grew to 500 and then 700 pF for the ripple row. With the present filter no corner locks within 80 cycles: tt and ff_cold had not locked after 100 cycles and ff_hot locked at cycle 88 (`signoff sim signoff/lo_pll.toml lock_zero` at those corners, as make lock-zero runs it), and ss_hot and ss_cold had not locked after 100 cycles in the CI run of this tree. A fix needs either a faster start (the filter preset to a mid-range level while rst_n is low) or a VCO whose lock point at ss_hot sits lower on a steeper slope. Neither is built, and the row stands on the pending list with its figures.
 
 **Ripple over the first locked cycles.** With the planned filter (R1 3.7 kOhm, C1 190 pF, C2 10 pF) and the Kvco that the VCO came out with, the loop locked at tt, N = 45, in 19 cycles, but ripple_mv read 9.55 mV. The ripple over the first ten locked cycles is set by the phase error still left then. A locked cycle may carry up to about 0.75 ns of error, and 100 uA for 0.75 ns moves a 10 pF C2 by 7.5 mV. C2 went to 40 pF. C1 went to 500 pF, so that C2 stays under a tenth of it, and R1 to 1.8 kOhm, which keeps zeta between 0.8 and 1.0 over the Kvco spread and the bandwidth between 0.5 and 1 MHz. The filter's MIM area is now about 270,000 um2, well over the plan's 100,000 um2.
