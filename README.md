@@ -14,7 +14,7 @@ doc/design.md describes each block and the loop, doc/design_review.rst the revie
 
 ## Results
 
-The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it simulates its extracted netlist (capacitance only); those rows are marked "extracted". Every other block is simulated from its schematic with estimated wire loads. The loop figures come from `signoff sim signoff/lo_pll.toml lock` (every corner, N = 40 and 50, and tt at N = 45 for power), the pump and buffer figures from `signoff sim signoff/lo_pll.toml cp buffer`, the pump core alone from `signoff run signoff/lo_cp.toml`, the VCO figures from `signoff sim signoff/lo_pll.toml vco` and the divider figures from `signoff sim signoff/lo_pll.toml divchain`, all run on 2026-12-20 on the circuits as committed. The pump and buffer runs still had an earlier loop filter on out, which does not enter their figures because a source holds out, and the vco and divchain benches hold no filter. The I/Q and start-up figures are from the runs of 2026-12-19 on the same VCO, LO buffer and bias. CI reruns every one of them. The divider logic runs in Icarus through d_cosim in every loop run.
+The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it simulates its extracted netlist (capacitance only); those rows are marked "extracted". Every other block is simulated from its schematic with estimated wire loads. The loop figures come from `signoff sim signoff/lo_pll.toml lock` (every corner, N = 40 and 50, and tt at N = 45 for power), the pump and buffer figures from `signoff sim signoff/lo_pll.toml cp buffer`, the pump core alone from `signoff run signoff/lo_cp.toml`, the VCO figures from `signoff sim signoff/lo_pll.toml vco` and the divider figures from `signoff sim signoff/lo_pll.toml divchain`, all run on 2026-12-20 on the circuits as committed. The pump and buffer runs still had an earlier loop filter on out, which does not enter their figures because a source holds out, and the vco and divchain benches hold no filter. The I/Q and start-up figures are from the runs of 2026-12-19 on the same VCO, LO buffer and bias, and the CI run below gave the same worst values (-1.45 degrees, 639.5 ns and 822.5 ns). CI reruns every one of them. The divider logic runs in Icarus through d_cosim in every loop run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
