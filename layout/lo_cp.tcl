@@ -162,8 +162,7 @@ set row(2) {
     {mbp_ncas n 8 0.5 1 vbp_b vcn bp_n vss}
 }
 
-# Native input pair, finger by finger, common centroid about a centre dummy.
-# Its units keep a gap because each carries its own hvntm, 0.7 um apart.
+# Input pair, finger by finger, common centroid about a centre dummy
 proc pair {kind w l a b bulk slots} {
     set devices [list [dummy $kind $w $l $bulk]]
     foreach slot $slots {
@@ -176,6 +175,8 @@ proc pair {kind w l a b bulk slots} {
     lappend devices [dummy $kind $w $l $bulk]
     return $devices
 }
+# Native input pair. Its units keep a gap because each carries its own
+# hvntm, 0.7 um apart.
 set row(3) [pair nnat 20 0.6 {min_p nnat 20 0.6 1 ft_a out tail_n vss} \
     {min_m nnat 20 0.6 1 ft_b dum tail_n vss} vss {A B B A A X B B A B A}]
 
