@@ -5,7 +5,7 @@ PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 BUILD := build
 
-LEAVES := lo_bias lo_pfd lo_cp lo_lpf lo_vco lo_lobuf lo_presc
+LEAVES := lo_bias lo_pfd lo_cp lo_lpf lo_preset lo_vco lo_lobuf lo_presc
 NETLISTS := $(LEAVES:%=$(BUILD)/%.spice)
 COSIM := $(BUILD)/lo_divider_cosim.vvp
 
@@ -18,19 +18,28 @@ lock: all
 
 # lock from 0 V after a 5 us reset, N = 50, at every corner
 lock-zero: all
-	signoff sim signoff/lo_pll.toml lock_zero --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/signoff/lock_zero
+	signoff sim signoff/lo_pll_powerup.toml lock_zero --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --out build/signoff/lock_zero
 
 # block benches at crossed corners, kept out of CI's signoff/*.toml
 crossed: all
-	signoff sim signoff/crossed/lo_crossed.toml cp buffer vco iq startup divchain -j 2
+	signoff sim signoff/crossed/lo_crossed.toml preset cp buffer vco iq startup divchain -j 2
 
 unit:
 	tclsh tests/all.tcl
 
-# every configuration in signoff/, whole
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# every configuration in signoff/, whole. The power-up configuration holds the
+# two longest runs, so it starts first and runs beside the others; its output
+# is kept in build/ and printed whole once every run has ended.
+FIRST := signoff/lo_pll_powerup.toml
+CONFIGS := $(filter-out %.limits.toml $(FIRST),$(wildcard signoff/*.toml))
 signoff: all
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@test -f $(FIRST) || { echo "no $(FIRST)"; exit 1; }
+	@status=0; \
+	signoff run $(FIRST) > $(BUILD)/signoff_first.log 2>&1 & first=$$!; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	wait $$first || status=1; \
+	cat $(BUILD)/signoff_first.log; \
+	exit $$status
 
 test: unit signoff
 

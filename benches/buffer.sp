@@ -17,7 +17,7 @@ rdnb high dnb 1k
 * control node with its loop filter
 vctl ctl 0 dc 0.8 ac 1
 rctl ctl out 100
-xlpf out 0 lo_lpf
+xlpf out 0 zero lo_lpf
 
 * forced current into dum, zero in the AC runs
 iforce 0 dum dc 0

@@ -7,7 +7,7 @@ xbias vdd 0 ibias iref vdd lo_bias
 
 * pump and loop filter, out held by the sweep source
 xcp vdd 0 iref up upb dn dnb out dum lo_cp
-xlpf out 0 lo_lpf
+xlpf out 0 zero lo_lpf
 vctl out 0 dc 0.8
 
 * PFD outputs through their drive resistance, up steered to out

@@ -52,18 +52,10 @@ rrst rstsrc rst_n 50
 * LO loads
 .include $ROOT/spice/lo_loads.spice
 
-* wire loads as in the top level
-cw_up up 0 6f
-cw_upb upb 0 6f
-cw_dn dn 0 6f
-cw_dnb dnb 0 6f
-cw_ifloor ifloor 0 30f
-cw_vctrl vctrl 0 20f
-cw_clk clk_div 0 10f
-cw_fo fo 0 15f
-cw_fb fb 0 15f
-cw_mod mod1 0 15f
-cw_p0q p0q 0 15f
+* wire loads as in the top level; the pump's bias line and idle branch are
+* not in this deck, so their two wires are tied to ground
+.include $ROOT/spice/lo_wires.spice
+xwires 0 up upb dn dnb 0 ifloor vctrl 0 clk_div fo fb mod1 p0q lo_wires
 
 * differential kick so that the ring starts at once
 .ic v(ph0p)={vdd} v(ph0n)=0

@@ -37,7 +37,7 @@ rrst rstsrc rst_n 50
 xpll vdd 0 ibias ref_in rst_n p4 p3 p2 p1 p0 i_p i_n q_p q_n vctrl lo_pll
 
 * filter charged to the start level before release
-.ic v(vctrl)={vstart} v(xpll.xlpf.zero)={vstart} v(xpll.dum)={vstart}
+.ic v(vctrl)={vstart} v(xpll.zero)={vstart} v(xpll.dum)={vstart}
 
 .csparam nval = {n}
 .csparam vddval = {vdd}

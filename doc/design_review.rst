@@ -68,10 +68,15 @@ specification, and rows L1 to L4 from runs on the first landed design.
      - blocks lock (wrong start)
      - rst_n clears the PFD, so both sources park in dum while reset is
        low. The lock bench refuses a run whose vctrl is not 0.8 V within
-       10 mV at release.
-     - lock bench (vctrl at release); lock_zero bench (rst_n low for
-       5 us with vctrl at 0 V, N = 50), row lock_from_zero at ss_hot and
-       ss_cold in CI and at every corner through make lock-zero
+       10 mV at release. Charged by the pump alone, the 745 pF filter
+       then took over 80 cycles to lock from 0 V, so rst_n also drives
+       lo_preset, which charges C1 to about 0.8 V from a replica of the
+       VCO's V-to-I while reset is low and is cut off at release.
+     - lock bench (vctrl at release); preset bench (rows preset_level,
+       preset_drift, preset_leak, every corner and the eight crossed
+       corners); lock_zero bench (rst_n low for 5 us with vctrl at 0 V,
+       N = 50, start checked at time 0), row lock_from_zero at ss_hot
+       and ss_cold in CI and at every corner through make lock-zero
    * - R7
      - A loop locked to the wrong N passed the pulse-only lock test, and
        ripple read near zero on a rail.

@@ -207,31 +207,39 @@ proc lock::flag {arguments} {
     return 0
 }
 
-# Bench entry: tclsh scripts/lock.tcl WAVEFORM N VDD RELEASE prints the
-# figures; tclsh scripts/lock.tcl check WAVEFORM N VDD RELEASE FLAGFILE
+# Bench entry: tclsh scripts/lock.tcl WAVEFORM N VDD RELEASE ?START?
+# ?CHECKED_AT? prints the figures, after checking that vctrl is START (0.8 V
+# unless given) within 10 mV at CHECKED_AT (release unless given); tclsh scripts/lock.tcl check WAVEFORM N VDD RELEASE FLAGFILE
 # writes the stopping flag
 proc lock::main {arguments} {
     variable releaseTolerance
     if {[lindex $arguments 0] eq "check"} {
         return [lock::flag [lrange $arguments 1 end]]
     }
-    if {[llength $arguments] ni {4 5}} {
-        error "usage: lock.tcl waveform n vdd release ?start?"
+    if {[llength $arguments] ni {4 5 6}} {
+        error "usage: lock.tcl waveform n vdd release ?start? ?checked_at?"
     }
-    lassign $arguments path n vdd release start
+    lassign $arguments path n vdd release start checkedAt
     if {$start eq ""} {
         set start 0.8
     }
-    foreach value [list $n $vdd $release $start] {
+    if {$checkedAt eq ""} {
+        set checkedAt $release
+    }
+    foreach value [list $n $vdd $release $start $checkedAt] {
         if {![string is double -strict $value]} {
             error "lock: '$value' is not a number"
         }
     }
-    set result [lock::judge [wave::load $path] $n $vdd $release]
+    set columns [wave::load $path]
+    set result [lock::judge $columns $n $vdd $release]
     set level [dict get $result vctrl_release]
     puts [format "vctrl at release %.4f V" $level]
-    if {abs($level - $start) > $releaseTolerance} {
-        error "lock: vctrl at release is $level V, not $start V within 10 mV"
+    # The start level is checked at release, or at an earlier time when the
+    # run starts from power-up and the preset moves vctrl during reset
+    set startLevel [lock::sample [wave::column $columns time] [wave::column $columns vctrl] $checkedAt]
+    if {abs($startLevel - $start) > $releaseTolerance} {
+        error [format "lock: vctrl at %g s is %.4f V, not %s V within 10 mV" $checkedAt $startLevel $start]
     }
     if {![dict get $result locked]} {
         puts "no lock within [dict get $result reference_cycles] reference cycles"

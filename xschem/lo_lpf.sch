@@ -9,6 +9,8 @@ T {R1 about 1.8k: two 3.6k res_high_po segments in parallel, 1.41 um wide for lo
 T {zero near 130 kHz with C1, zeta at least 0.9 at ff_hot} 0 -235 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -200 -100 0 0 {name=p1 lab=vctrl}
 C {devices/iopin.sym} -200 -60 0 0 {name=p2 lab=vss}
+C {devices/iopin.sym} -200 -20 0 0 {name=p3 lab=zero}
+T {zero is brought out for lo_preset, which charges C1 while rst_n is low} -200 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 -100 0 0 {name=R1A W=1.41 L=14.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 -130 0 1 {name=l1 lab=vctrl}
 C {devices/lab_pin.sym} 100 -70 0 1 {name=l2 lab=zero}

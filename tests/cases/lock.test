@@ -9,12 +9,16 @@ source [file join [file dirname [info script]] .. .. scripts lock.tcl]
 #   -upwidth    up pulse width, a number or a command prefix taking the cycle
 #   -dnwidth    likewise for dn
 #   -vctrl      control level (V), -ripple its peak-to-peak (V)
+#   -from       control level at time 0, ramped to -vctrl by release
 #   -cycles     reference cycles after release
 proc synthetic {path args} {
     set options [dict merge {-n 45 -upwidth 300e-12 -dnwidth 300e-12 -vctrl 0.8
-        -ripple 0.002 -cycles 24 -vdd 1.8 -isupply 3e-3 -skew 0} $args]
+        -ripple 0.002 -cycles 24 -vdd 1.8 -isupply 3e-3 -skew 0 -from {}} $args]
     dict for {key value} $options {
         set [string trimleft $key -] $value
+    }
+    if {$from eq ""} {
+        set from $vctrl
     }
     set step 0.1e-9
     set release 100e-9
@@ -35,7 +39,8 @@ proc synthetic {path args} {
         set dnw [expr {[string is double -strict $dnwidth] ? $dnwidth : [{*}$dnwidth $cycle]}]
         set up [edge $phase 1e-9 $upw $vdd]
         set dn [edge $phase [expr {1e-9 + $skew}] $dnw $vdd]
-        set control [expr {$vctrl + 0.5 * $ripple * sin(2 * 3.141592653589793 * $time / $period)}]
+        set level [expr {$from + ($vctrl - $from) * min(1.0, $time / $release)}]
+        set control [expr {$level + 0.5 * $ripple * sin(2 * 3.141592653589793 * $time / $period)}]
         set lo [expr {sin(2 * 3.141592653589793 * $n * 10e6 * $time)}]
         puts $channel "$time $ref $up $dn $control $lo [expr {-$isupply}]"
     }
@@ -192,6 +197,34 @@ test main-start-garbled {a start level that is no number is an error} -setup {
     synthetic $path -ripple 0
 } -body {
     lock::main [list $path 45 1.8 100e-9 zero]
+} -returnCodes error -match glob -result {*not a number*}
+
+test main-powerup {a run preset from 0 V passes a start check at time 0} -setup {
+    set path [file join [temporaryDirectory] powerup.txt]
+    synthetic $path -from 0.0 -vctrl 0.8 -ripple 0
+} -body {
+    lock::main [list $path 45 1.8 100e-9 0 0]
+} -result 0 -match glob -output "vctrl at release 0.8000 V\nlock_cycles = 1\n*"
+
+test main-powerup-at-release {the same run fails a start check at 0 V taken at release} -setup {
+    set path [file join [temporaryDirectory] powerup_release.txt]
+    synthetic $path -from 0.0 -vctrl 0.8 -ripple 0
+} -body {
+    lock::main [list $path 45 1.8 100e-9 0]
+} -returnCodes error -match glob -output * -result {*at 1e-07 s is 0.8000 V, not 0 V*}
+
+test main-powerup-not-empty {a run that starts at 0.3 V fails a start check at time 0} -setup {
+    set path [file join [temporaryDirectory] powerup_wrong.txt]
+    synthetic $path -from 0.3 -vctrl 0.8 -ripple 0
+} -body {
+    lock::main [list $path 45 1.8 100e-9 0 0]
+} -returnCodes error -match glob -output * -result {*at 0 s is 0.3000 V, not 0 V*}
+
+test main-checked-at-garbled {a check time that is no number is an error} -setup {
+    set path [file join [temporaryDirectory] garbledtime.txt]
+    synthetic $path -ripple 0
+} -body {
+    lock::main [list $path 45 1.8 100e-9 0.8 start]
 } -returnCodes error -match glob -result {*not a number*}
 
 test flag-locked {the stopping flag reads 1 once ten locked cycles are in} -setup {

@@ -50,8 +50,10 @@ Both came from the prescaler ("Prescaler toggled on every clock near the VCO flo
 
 **Where a loop run's time goes.** The lock deck writes ngspice's rusage to rusage.txt. For the run at tt, N = 50, with the extracted core (`signoff sim signoff/lo_pll.toml lock`, first run with the extracted core, 23 cycles to lock), 732 s of analysis split into 452 s of device load (62%), 124 s of matrix factoring, 36 s of solving and 27 s of truncation-error control. The circuit has 2243 equations, most of them nodes of the extracted core. Of 218,719 timepoints, 69,487 (32%) were rejected, and each accepted one took 6.3 Newton iterations. The locking runs took 590 to 1470 s of CPU each, the longest at ss_hot, N = 50, which locks last (53 cycles). No setting beyond those proven on the prescaler was tried, so the time was brought down only by making every corner lock: no run goes on to the 100-cycle ceiling any more.
 
+**Simulator settings tried against CI's cost.** Each was a scratch run of the lock bench at tt, N = 50, on a copy of the tree with the extracted core, four runs sharing the machine (`signoff sim signoff/lo_pll.toml lock --corner tt --at n=50`). With the deck's settings the run locked at cycle 25 (ripple 1.67 mV, reset pulse 327 ps, 4.62 mW) after 1722 s of analysis. A 100 ps step bound gave the same figures and time, so the 50 ps bound does not set the step. A 200 ps bound ran slower and was stopped. Gear integration ran slower than the trapezoidal rule and was stopped. reltol = 2e-3 cut the CPU for each simulated microsecond by 31% (1055 s to lock at cycle 20), but it left the locked vctrl 3 mV lower, that is, the ring's simulated frequency about 0.7% higher, and the acquisition differed from the second cycle on, while reltol = 5e-4 stayed within 0.7 mV of the deck's run over the 35 cycles it ran before the bench's time-out, 45 minutes then, stopped it, and had not locked by then (lock_cycles at least 26). A setting that moves the VCO by more than the lock test's 0.1% and the lock cycle by 5 is not one to judge the lock rows by, so reltol stays at its default. The same runs show that lock_cycles itself moves with reltol (20, 25 and at least 26 at 2e-3, 1e-3 and 5e-4): the last pulses shrink below 1 ns in a slow tail, where a small error in the phase moves the cycle at which they pass the test. The deck's figures may therefore read a few cycles early, which the margin of the lock rows (at most 62 of 80 cycles) covers; a run at 5e-4 to lock takes about twice the CPU and was not made. The divchain deck under reltol = 2e-3 counted right at every corner for N = 41 and 50, which would not have been enough on its own.
+
 **Ripple at ff_hot, then at ss_hot.** With the extracted core in the loop, ff_hot at N = 50 locked at cycle 19 but its ripple read 5.04 mV. The phase error overshot after acquisition: the last dn pulses (655 ps) were followed by up pulses of 500 to 990 ps that decayed over the whole ten-cycle window, so vctrl drifted by about 3 mV on top of the 2 mV steps that each pulse made on C2. At ff_hot R1 and C are both low, and zeta at the lock point came to 0.76. Raising R1 to 2.0 kOhm with C2 at 45 pF brought that case to 2.20 mV, but then ss_hot at N = 50 read 4.44 mV. The faster loop met the lock test there while vctrl was still settling, and with Kvco only 0.43 GHz/V at that lock point the last few tenths of a percent of frequency are several millivolts. C1 went to 700 pF and C2 to 45 pF with R1 back at 1.8 kOhm, which raises zeta everywhere (0.91 at ff_hot) and keeps 45 degrees in the sampled loop. The three filters are recorded under doc/attempts/, and the price (more MIM, slower lock) in doc/design.md.
 
-**No lock from 0 V within 80 cycles at the slow corners.** The lock_zero bench holds rst_n low for 5 us with the filter empty and then releases the loop at N = 50. With the filter of the time (R1 1.8 kOhm, C1 500 pF, C2 40 pF), ff_cold locked at cycle 61, while ss_hot had not locked after 100 cycles, and ss_cold had not locked by cycle 80, where that run was stopped (scratch runs of `signoff sim signoff/lo_pll.toml lock_zero`). The time goes into charging the filter (540 pF then, 745 pF now) from 0 V to the lock point with 100 uA, which the PFD delivers at about 70% duty while the divider is slow: 0.9 V took about 70 reference cycles before any settling, and takes about 95 with the present filter. ss_hot is worst, because it locks highest (0.91 V) and its Kvco there is only 0.43 GHz/V, where the tuning curve bends toward the ring's top speed, so its settling is slow too (53 to 56 cycles even from 0.8 V). The planned filter (C1 190 pF) would have charged in about 25 cycles, but C1 grew to 500 and then 700 pF for the ripple row. With the present filter no corner locks within 80 cycles: tt and ff_cold had not locked after 100 cycles and ff_hot locked at cycle 88 (`signoff sim signoff/lo_pll.toml lock_zero` at those corners, as make lock-zero runs it), and ss_hot and ss_cold had not locked after 100 cycles in the CI run of this tree. A fix needs either a faster start (the filter preset to a mid-range level while rst_n is low) or a VCO whose lock point at ss_hot sits lower on a steeper slope. Neither is built, and the row stands on the pending list with its figures.
+**No lock from 0 V within 80 cycles at the slow corners (mended).** The lock_zero bench holds rst_n low for 5 us with the filter empty and then releases the loop at N = 50. With the filter of the time (R1 1.8 kOhm, C1 500 pF, C2 40 pF), ff_cold locked at cycle 61, while ss_hot had not locked after 100 cycles, and ss_cold had not locked by cycle 80, where that run was stopped (scratch runs of `signoff sim signoff/lo_pll.toml lock_zero`). The time goes into charging the filter (540 pF then, 745 pF now) from 0 V to the lock point with 100 uA, which the PFD delivers at about 70% duty while the divider is slow: 0.9 V took about 70 reference cycles before any settling, and takes about 95 with the present filter. ss_hot is worst, because it locks highest (0.91 V) and its Kvco there is only 0.43 GHz/V, where the tuning curve bends toward the ring's top speed, so its settling is slow too (53 to 56 cycles even from 0.8 V). The planned filter (C1 190 pF) would have charged in about 25 cycles, but C1 grew to 500 and then 700 pF for the ripple row. With the present filter no corner locks within 80 cycles: tt and ff_cold had not locked after 100 cycles and ff_hot locked at cycle 88 (`signoff sim signoff/lo_pll.toml lock_zero` at those corners, as make lock-zero runs it), and ss_hot and ss_cold had not locked after 100 cycles in the CI run of this tree. A fix needs either a faster start (the filter preset to a mid-range level while rst_n is low) or a VCO whose lock point at ss_hot sits lower on a steeper slope. The first was built: lo_preset (doc/design.md) charges C1 to about 0.8 V while rst_n is low, from a replica of the VCO's V-to-I, so that a long reset leaves the loop where the lock rows start. With it the lock from 0 V met its row: 56 cycles at ss_hot and 61 at ss_cold (scratch runs of `signoff sim signoff/lo_pll.toml lock_zero` at those corners, before the bench moved to signoff/lo_pll_powerup.toml), against 56 and 62 from 0.8 V in the lock rows.
 
 **Ripple over the first locked cycles.** With the planned filter (R1 3.7 kOhm, C1 190 pF, C2 10 pF) and the Kvco that the VCO came out with, the loop locked at tt, N = 45, in 19 cycles, but ripple_mv read 9.55 mV. The ripple over the first ten locked cycles is set by the phase error still left then. A locked cycle may carry up to about 0.75 ns of error, and 100 uA for 0.75 ns moves a 10 pF C2 by 7.5 mV. C2 went to 40 pF. C1 went to 500 pF, so that C2 stays under a tenth of it, and R1 to 1.8 kOhm, which keeps zeta between 0.8 and 1.0 over the Kvco spread and the bandwidth between 0.5 and 1 MHz. The filter's MIM area is now about 270,000 um2, well over the plan's 100,000 um2.

@@ -7,7 +7,8 @@ Stimulus and loads that several benches share are written once under spice/ and 
 | Bench | Circuit | Stimulus | Figures |
 |---|---|---|---|
 | lock | whole macro (spice/lo_pll.spice), logic in Icarus through d_cosim | reference from 50 Ohm with 0.5 ns edges, ibias 10 uA with 10 MOhm, rst_n low for 100 ns with vctrl charged to 0.8 V, 100 fF on each LO pin | lock_cycles, ripple_mv, pulse_ps, power_mw |
-| lock_zero | the lock deck | as lock, but rst_n low for 5 us with vctrl, the filter and dum at 0 V, N = 50 | lock_cycles |
+| lock_zero | the lock deck, in signoff/lo_pll_powerup.toml | as lock, but rst_n low for 5 us with vctrl, the filter and dum at 0 V, N = 50; lo_preset charges the filter during reset | lock_cycles |
+| preset | lo_bias, lo_preset and lo_lpf, three copies | rst_n low for 5 us from an empty filter; rst_n low for 100 ns from 0.8 V; rst_n high with the preset's output swept from 0 V to vdd | preset_v, drift_mv, leak_na |
 | cp | lo_bias, lo_cp and lo_lpf, out forced over 0.5 to 1.1 V | up alone, then dn alone, steered to out | mismatch_pct, icp_ua |
 | cp (lo_cp.toml) | lo_cp alone | iref sunk by 10 uA with 10 MOhm, out forced over 0.5 to 1.1 V, switch gates from 1 kOhm | mismatch_pct, icp_ua |
 | buffer | lo_bias and lo_cp idle, out driven with its filter | AC on out at 0.5 to 1.1 V in 0.05 V steps; 120 uA forced into and out of dum | pm_deg, track_mv |
@@ -18,7 +19,7 @@ Stimulus and loads that several benches share are written once under spice/ and 
 
 ## Lock
 
-Reference cycle k is the window from half a period before the k-th rising edge of ref_in after release to half a period after it. A cycle is clean when up and dn each pulse exactly once in it and both pulses are under 1 ns. lock_cycles is the first cycle that starts ten clean cycles in a row over which the LO's mean frequency, from its first to its last rising zero crossing, is n x 10 MHz within 0.1%, and vctrl stays at least 0.1 V from both rails. Over those ten cycles, ripple_mv is the peak-to-peak of vctrl, pulse_ps the mean of the shorter pulse of each cycle (the reset pulse), and power_mw the mean supply current times vdd. A run whose vctrl is not at its start level (0.8 V, or 0 V for lock_zero) within 10 mV at release fails, and so does a run with no lock.
+Reference cycle k is the window from half a period before the k-th rising edge of ref_in after release to half a period after it. A cycle is clean when up and dn each pulse exactly once in it and both pulses are under 1 ns. lock_cycles is the first cycle that starts ten clean cycles in a row over which the LO's mean frequency, from its first to its last rising zero crossing, is n x 10 MHz within 0.1%, and vctrl stays at least 0.1 V from both rails. Over those ten cycles, ripple_mv is the peak-to-peak of vctrl, pulse_ps the mean of the shorter pulse of each cycle (the reset pulse), and power_mw the mean supply current times vdd. A run whose vctrl is not at its start level within 10 mV fails, and so does a run with no lock. The lock bench checks 0.8 V at release, which also shows that 100 ns of reset, with lo_preset pulling the filter toward its own level, leaves the start where the row puts it. The lock_zero bench checks 0 V at time 0, since lo_preset moves vctrl during its 5 us of reset.
 
 The deck stops itself. It runs in steps of five reference cycles from cycle 15, runs the lock detector on what it has after each step, and ends once the detector has seen ten locked cycles, or after 100 cycles. The loop run uses device bypass, KLU, trtol 7 in place of the 1 that ngspice sets for circuits with XSPICE devices, and a 50 ps step bound, all from spice/loop_options.spice. Together they run about three times faster than ngspice's defaults. The divchain deck reads the same file, so the prescaler and the logic are shown to count right under exactly these settings, from the VCO floor to its ceiling, at every corner. The other benches keep the defaults. The deck also writes ngspice's rusage to rusage.txt in its run folder.
 
@@ -29,13 +30,14 @@ The deck stops itself. It runs in steps of five reference cycles from cycle 15, 
 - kvco is the slope between the control voltages at which the tuning curve first passes 400 and 500 MHz.
 - error_deg is the phase of Q after I minus 90 degrees, from differential zero crossings, averaged over rising and falling crossings.
 - bias_ns is the time after which the VCO's floor current stays within 10% of its final value, and vco_ns the time to ten full-swing cycles of i_p, the worse of the ramp and the four releases.
+- preset_v is vctrl at the end of 5 us of reset from an empty filter, drift_mv the move of vctrl in 100 ns of reset from 0.8 V, and leak_na the largest current between lo_preset and the filter with rst_n high, over 0 V to vdd in 10 mV steps.
 - miscount is the largest departure of the VCO cycles per div_out period from N, sign kept, over every division after the first one that follows reset (14 to 23 divisions over the ramp). The script also prints the lowest and highest VCO frequency over single divisions, so the run shows that it reached the floor and the ceiling.
 
 The measurement scripts have tcltest cases in tests/cases/ with known answers, worst-case picks in both orders, and missing or garbled input.
 
 ## Crossed corners
 
-`make crossed` runs the cp, buffer, vco, iq, startup and divchain benches at eight corners that the five sign-off corners leave out. Their configuration, signoff/crossed/lo_crossed.toml, sits below signoff/ so that CI, which runs every signoff/*.toml, does not take it up. It cannot include the locked limits, because they set the corners, so it repeats the rows with the same limits. iq runs one sample without mismatch, and startup runs at the corner's own temperature. Resistors and capacitors are nominal unless the table says otherwise.
+`make crossed` runs the preset, cp, buffer, vco, iq, startup and divchain benches at eight corners that the five sign-off corners leave out. Their configuration, signoff/crossed/lo_crossed.toml, sits below signoff/ so that CI, which runs every signoff/*.toml, does not take it up. It cannot include the locked limits, because they set the corners, so it repeats the rows with the same limits. iq runs one sample without mismatch, and startup runs at the corner's own temperature. Resistors and capacitors are nominal unless the table says otherwise.
 
 The cp to startup columns come from one run of `make crossed` before the divchain bench was added to it (9 minutes with `-j 2`), and the divchain column from `signoff sim signoff/crossed/lo_crossed.toml divchain --at n=41 -j 3` with the mended prescaler. N = 50 was not run there, to save time, since N = 41 exercises both the divide-by-2 and the divide-by-3 path. Every row was met on the schematics. Before the prescaler was mended, sf at vctrl = 0.4 V counted 20 VCO cycles a division at N = 41 (doc/design_notes.md).
 
@@ -50,3 +52,17 @@ The cp to startup columns come from one run of `make crossed` before the divchai
 | ss_rclow_cold | ss | 1.62 | -40 | low | -0.13 | 82.5 | 235.7 | 699.9 | -0.04 | 639.5 | 814.7 | 0 (232 to 736) |
 | ff_rchigh_cold | ff | 1.98 | -40 | high | -0.17 | 84.0 | 271.3 | 925.4 | -0.09 | 446.1 | 816.2 | 0 (262 to 991) |
 | ff_rchigh_hot | ff | 1.98 | 125 | high | -0.18 | 85.4 | 318.0 | 837.8 | -0.15 | 374.8 | 822.5 | 0 (251 to 862) |
+
+The preset bench, added with lo_preset, was run at the same corners with `signoff sim signoff/crossed/lo_crossed.toml preset -j 2`, and met its rows at each:
+
+| Corner | preset_v (V) | drift_mv | leak_na |
+|---|---|---|---|
+| limit | 0.7 to 0.95 | within 10 | at most 100 |
+| ss_fastsupply_cold | 0.868 | 3.12 | 0.31 |
+| ff_slowsupply_hot | 0.768 | -0.49 | 6.89 |
+| sf | 0.786 | -0.04 | 0.30 |
+| fs | 0.855 | 2.51 | 0.29 |
+| ss_rclow_hot | 0.795 | 0.03 | 6.95 |
+| ss_rclow_cold | 0.816 | 1.13 | 0.25 |
+| ff_rchigh_cold | 0.824 | 1.36 | 0.31 |
+| ff_rchigh_hot | 0.779 | 0.38 | 7.02 |
