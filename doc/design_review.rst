@@ -169,12 +169,16 @@ specification, and rows L1 to L4 from runs on the first landed design.
        and one locking loop run 19 CPU-minutes, where the README said
        8 minutes and 40 minutes in all.
      - CI may not land on a smaller machine
-     - Every run of the lock bench now locks, so none runs to the
-       100-cycle ceiling. The lock and divchain decks write ngspice's
-       rusage to rusage.txt (device load is about 60% of a loop run's
-       time), and the README gives CI's wall time and core-minutes as
-       measured. The lock_zero runs at the slow corners still run to
-       the ceiling, since they do not lock (pending).
+     - Every run of the lock bench and of the lock_zero bench now
+       locks, so none runs to the 100-cycle ceiling. The lock and
+       divchain decks write ngspice's rusage to rusage.txt (device load
+       is about 60% of a loop run's time). A 100 ps step bound changed
+       nothing, gear integration ran slower, and reltol = 2e-3, 31%
+       faster, moved the ring's frequency by 0.7% and was not taken
+       (doc/design_notes.md). The two lock_zero runs, the longest of CI,
+       sit in signoff/lo_pll_powerup.toml, which make signoff starts
+       first. The README gives CI's wall time and core-minutes as
+       measured; they remain over the aim (L3 stays open).
      - CI run on a clean clone (README)
    * - L4
      - Bench stimulus was written in seven decks, and the ring-node wire

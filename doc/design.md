@@ -61,7 +61,7 @@ C2 is larger than the plan's 10 pF because of the ripple row. The ripple is take
 
 At power-up the filter is empty. Charged from 0 V by the pump alone, the 745 pF took about 95 reference cycles to reach the slow corners' lock points, so the loop could not lock within 80 cycles of a long reset (doc/design_notes.md). While rst_n is low, lo_preset now charges C1 to about 0.8 V, the level that the lock rows start from, and it is cut off when rst_n goes high. This departs from the plan, in which vctrl only held during reset.
 
-A 600 uA source (a copy of lo_bias's 10 uA sink under a 1:60 PMOS mirror) feeds a scaled replica of the VCO's V-to-I: 90 units of Mvi (3/1 um) with 22 quarter-length units of its 11 kOhm degeneration in parallel, about 6.7 uA a unit, close to Mvi's own current at 450 to 500 MHz. The replica's level therefore moves with the V-to-I's threshold and sheet resistance, as the lock point does, and a fixed current keeps it off the supply. It reaches the zero node (C1's top plate) through 940 Ohm. After 5 us the filter is within 30 mV of the replica's level (0.809 of 0.839 V at ss_cold, 0.821 of 0.835 V at tt, in scratch runs of the preset bench held 20 us), which is close enough, since the loop locks from 0.8 V at every corner. The source switch (40/0.5 um PMOS) and a switch under the replica (20/0.15 um NMOS) cut both off with rst_n high, so that the filter then sees only the resistor and the switches' leakage.
+A 600 uA source (a copy of lo_bias's 10 uA sink under a 1:60 PMOS mirror) feeds a scaled replica of the VCO's V-to-I: 90 units of Mvi (3/1 um) with 22 quarter-length units of its 11 kOhm degeneration in parallel, about 6.7 uA a unit, close to Mvi's own current at 450 to 500 MHz. The replica's level therefore moves with the V-to-I's threshold and sheet resistance, as the lock point does, and a fixed current keeps it off the supply. It reaches the zero node (C1's top plate) through 940 Ohm. After 5 us the filter is within 30 mV of the replica's level (0.809 of 0.839 V at ss_cold, 0.821 of 0.835 V at tt, in scratch runs of the preset bench held 20 us), which is close enough, since the loop locks from 0.8 V at every corner. The source switch (40/0.5 um PMOS) and a switch under the replica (20/0.15 um NMOS) cut both off with rst_n high, so that the filter then sees only the resistor and the switches' leakage. Outside reset the block draws only its 10 uA reference branch (18 uW at 1.8 V); during reset it draws about 610 uA.
 
 Two figures bound the design from either side. A strong preset would move vctrl in the lock bench's 100 ns reset away from its 0.8 V start, while a weak one would not reach its level in 5 us. Feeding C1 rather than vctrl delays the move by R1 C2 (81 ns), so 100 ns of reset moves vctrl by under 1.5 mV. The preset bench (`signoff sim signoff/lo_pll.toml preset`, every corner) prints the level after 5 us from an empty filter (0.781 to 0.821 V), the move from 0.8 V in 100 ns (-0.69 to 1.43 mV) and the leakage into the filter with rst_n high over 0 V to vdd (at most 7.0 nA, at ff_hot); the same bench at the eight crossed corners gives 0.768 to 0.868 V, -0.49 to 3.12 mV and 7.0 nA.
 

@@ -14,10 +14,15 @@ Facts about the tools that cost time to find here, beside the ones the team alre
 - ngspice sets trtol to 1 for the whole circuit when it holds XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), so `.options trtol` has no effect there. `set xtrtol=7` in the control block puts it back. The print step of `tran` also bounds every step.
 - A `.control` block inside an `.include`d file runs, before the deck's own block. spice/loop_options.spice uses this to give the lock and divchain decks one set of simulator settings, with `set xtrtol=7` among them.
 - `rusage all > file` writes ngspice's time and iteration counts to a file, out of the run log.
+- On the whole loop, dynamic gmin stepping fails and the true gmin stepping that follows reports success on a state that is no DC solution (ibias at 11 mV with 10 uA flowing in, latches at half the supply); the transient then settles the circuit. `.nodeset v(ibias)` did not change that, and `.options gminsteps=0` (source stepping alone) failed.
+- reltol moves a ring oscillator's simulated frequency: on the whole loop, 2e-3 against 1e-3 moved the locked vctrl by 3 mV (about 0.7% of frequency), 5e-4 by 0.7 mV. A larger step bound changed nothing, and gear integration ran slower.
 - For the whole loop, `set xtrtol=7`, a 50 ps step bound, `bypass=1` and `klu` ran about three times faster than the defaults on the same trajectory. `reltol=3e-3` was faster still but changed the acquisition. About two thirds of the time goes into loading the devices.
 
 ## signoff
 
+- A bench's `minutes` is a time-out in wall minutes, so a run on a loaded machine can meet it where its CPU time would not: a lock run at reltol = 5e-4 stopped at 45 minutes with four runs sharing eight cores.
+- A stretch row whose bench does not exist is only noted, so it fails nothing, and a pending row NAME:spec:ROW for it fails the run ("nothing fails under the pending row"; seen with signoff 1.6c, while the previous landing's CI passed with the same rows). List such a row under a key of the project's own.
+- `signoff run` starts its runs in the order of the rows, the included file's first, all cores at once; a configuration of its own, started in the background, is the way to start the longest runs first.
 - `signoff sim` runs mismatch samples, and the values of a row's `at`, in parallel over every core unless `-j` is given, and empties its output folder on every run (give each run its own `--out` to keep tables).
 - Device internals such as `@m.xcp.xmup_src0.msky130_fd_pr__pfet_01v8[vdsat]` are reachable while a block is simulated from its schematic. An extracted netlist renames the devices.
 - signoff simulates with the kit's continuous models in libs.tech/combined. The binned models in libs.tech/ngspice gave noticeably different corner frequencies for the same VCO, so tune with the combined set.
