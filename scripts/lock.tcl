@@ -209,8 +209,9 @@ proc lock::flag {arguments} {
 
 # Bench entry: tclsh scripts/lock.tcl WAVEFORM N VDD RELEASE ?START?
 # ?CHECKED_AT? prints the figures, after checking that vctrl is START (0.8 V
-# unless given) within 10 mV at CHECKED_AT (release unless given); tclsh scripts/lock.tcl check WAVEFORM N VDD RELEASE FLAGFILE
-# writes the stopping flag
+# unless given) within 10 mV at CHECKED_AT (release unless given);
+# tclsh scripts/lock.tcl check WAVEFORM N VDD RELEASE FLAGFILE writes the
+# stopping flag
 proc lock::main {arguments} {
     variable releaseTolerance
     if {[lindex $arguments 0] eq "check"} {
