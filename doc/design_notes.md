@@ -50,7 +50,7 @@ Both came from the prescaler ("Prescaler toggled on every clock near the VCO flo
 
 **Where a loop run's time goes.** The lock deck writes ngspice's rusage to rusage.txt. For the run at tt, N = 50, with the extracted core (`signoff sim signoff/lo_pll.toml lock`, first run with the extracted core, 23 cycles to lock), 732 s of analysis split into 452 s of device load (62%), 124 s of matrix factoring, 36 s of solving and 27 s of truncation-error control. The circuit has 2243 equations, most of them nodes of the extracted core. Of 218,719 timepoints, 69,487 (32%) were rejected, and each accepted one took 6.3 Newton iterations. The locking runs took 590 to 1470 s of CPU each, the longest at ss_hot, N = 50, which locks last (53 cycles). No setting beyond those proven on the prescaler was tried, so the time was brought down only by making every corner lock: no run goes on to the 100-cycle ceiling any more.
 
-**First preset too slow at the slow corners (mended).** The first cut of lo_preset fed its replica from vdd through one 2.9 kOhm resistor and reached vctrl through a transmission gate. After 5 us from 0 V it left vctrl at 0.706 V at ss_hot and 0.749 V at ss_cold, against 0.788 V at tt (scratch runs of the cell with the filter at every corner). The charge from 0 V was limited by the resistor's current, which falls at low supply and high sheet resistance, and the gate's resistance rose near mid-rail at 1.62 V. The resistor became a fixed 600 uA from ibias, the gate became switches in the source and under the replica, and the output reaches C1 through 940 Ohm (0.781 to 0.821 V after 5 us in the preset bench). A replica at about 10 uA a unit, which would have put the slow corners nearer their lock points at N = 50, was tried and dropped: it also raised the fast corners to 0.87 to 0.90 V and moved vctrl by up to 8.6 mV in 100 ns of reset.
+**First preset too slow at the slow corners (mended).** The first cut of lo_preset fed its replica from vdd through one 2.9 kOhm resistor and reached vctrl through a transmission gate. After 5 us from 0 V it left vctrl at 0.706 V at ss_hot and 0.749 V at ss_cold, against 0.788 V at tt (scratch runs of the cell with the filter at every corner). The charge from 0 V was limited by the resistor's current, which falls at low supply and high sheet resistance, and the gate's resistance rose near mid-rail at 1.62 V. The resistor became a fixed 600 uA from ibias, the gate became switches in the source and under the replica, and the output reaches C1 through 940 Ohm (0.781 to 0.821 V after 5 us in the preset bench). A replica at about 10 uA a unit, which would have put the slow corners nearer their lock points at N = 50, was tried and dropped: it also raised the fast corners to 0.87 to 0.90 V and moved vctrl by up to 5.6 mV in 100 ns of reset (8.6 mV with half the series resistance, which got the slow corners to 0.90 to 0.91 V).
 
 **The lock deck starts from an operating point that is not one (open).** Found while checking the start with lo_preset in place: ngspice's dynamic gmin stepping fails on the whole loop, and the true gmin stepping that follows ends on a state that cannot be a DC solution: ibias sits at 11 mV although 10 uA flows into it, the PFD's outputs and lo_preset's rst at about half the supply, and the replica node at 46 mV (tt, N = 50, the first point of the CI run's lock run). The same happened before lo_preset (the first point of a run of the earlier tree shows ibias at 11 mV too). The circuit settles within the 100 ns of reset, so the pump, which is idle then, never showed it, but lo_preset, starting from that state, pulls C1 toward its still-rising replica and moves vctrl at release by -9.7 mV at ff_cold, -8.1 at ff_hot, -6.8 at tt, -4.3 at ss_hot and +1.0 at ss_cold, against the 10 mV that the lock bench allows and the +1.3 mV or less that the preset bench gives from a settled state. A .nodeset on ibias did not help, and source stepping without gmin stepping failed. The start of the lock rows is therefore within its limit but nearly at it; a fix (an operating point from a settled transient, or node sets for the PFD's latches and the bias) is listed in signoff/pending.
 
