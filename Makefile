@@ -47,12 +47,18 @@ netlists: $(NETLISTS)
 
 # drawn pump core, written by Magic from the kit's device generators
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
-layout: $(BUILD)/lo_cp.gds
+layout: $(BUILD)/lo_cp.gds $(BUILD)/lo_cp_extracted.spice
 
 $(BUILD)/lo_cp.gds: layout/lo_cp.tcl | $(BUILD)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "Magic wrote no GDS for lo_cp"; exit 1; }
+
+# its netlist for simulation, parallel units merged
+$(BUILD)/lo_cp_extracted.spice: layout/lo_cp_extract.tcl $(BUILD)/lo_cp.gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@grep -q '^.subckt lo_cp vdd vss iref up upb dn dnb out dum$$' $@ || { echo "Magic wrote no netlist for lo_cp"; exit 1; }
 
 # xschem leaves to SPICE subcircuits
 $(BUILD)/%.spice: xschem/%.sch | $(BUILD) $(HOME)/.xschem

@@ -177,8 +177,12 @@ specification, and rows L1 to L4 from runs on the first landed design.
        faster, moved the ring's frequency by 0.7% and was not taken
        (doc/design_notes.md). The two lock_zero runs, the longest of CI,
        sit in signoff/lo_pll_powerup.toml, which make signoff starts
-       first. The README gives CI's wall time and core-minutes as
-       measured; they remain over the aim (L3 stays open).
+       first. After a CI that ran out of its 120 minutes, the drawn
+       core's netlist merges its parallel units (48 transistors in
+       place of 163) and the loop decks run at trtol 14, proven on the
+       prescaler at every corner and within a cycle of trtol 7 on the
+       lock rows (doc/design_notes.md). The README gives CI's wall time
+       and core-minutes as measured.
      - CI run on a clean clone (README)
    * - L4
      - Bench stimulus was written in seven decks, and the ring-node wire

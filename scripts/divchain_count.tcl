@@ -44,20 +44,21 @@ proc divchain::divisions {times lo divOut rstN vdd} {
     }
     set release [lindex $releases end]
 
+    set crossings [wave::crossings $times $lo 0.0 rise]
+    if {[llength $crossings] < 2} {
+        error "divchain: lo crosses zero rising [llength $crossings] times, so the VCO is not running"
+    }
+
+    # an edge after the last VCO crossing ends a division that the run cut short
     set edges {}
     foreach edge [wave::crossings $times $divOut $level rise] {
-        if {$edge > $release} {
+        if {$edge > $release && $edge < [lindex $crossings end]} {
             lappend edges $edge
         }
     }
     set needed [expr {$skip + $least + 1}]
     if {[llength $edges] < $needed} {
         error "divchain: [llength $edges] div_out rising edges after reset, $needed needed"
-    }
-
-    set crossings [wave::crossings $times $lo 0.0 rise]
-    if {[llength $crossings] < 2} {
-        error "divchain: lo crosses zero rising [llength $crossings] times, so the VCO is not running"
     }
     set positions {}
     foreach edge [lrange $edges $skip end] {

@@ -1,13 +1,9 @@
 * gerfalcon-lo simulator settings shared by the lock and divchain decks
 
-* Device bypass, KLU, trtol 7 (below) and a 50 ps step bound run the loop
-* about three times faster than ngspice's defaults. The divchain deck runs
-* under exactly these settings, so the prescaler is proven on them at every
-* corner. reltol stays at its default: against 5e-4, 1e-3 leaves the locked
-* vctrl 0.7 mV away and follows the same acquisition, while 2e-3 (31% less
-* CPU) moved the locked vctrl by 3 mV, the ring's frequency by about 0.7%,
-* and the acquisition from the second cycle on (lock bench, tt, N = 50;
-* doc/design_notes.md).
+* Device bypass, KLU, trtol 14 (below) and a 50 ps step bound. The divchain
+* deck runs under exactly these settings, so the prescaler is proven on them
+* at every corner. reltol stays at its default: 2e-3 moved the locked vctrl
+* by 3 mV and the acquisition from the second cycle on (doc/design_notes.md).
 .options bypass=1 klu
 
 * d_cosim output events can drive the step down to the rounding step of the
@@ -20,6 +16,8 @@
 
 .control
 * ngspice tightens trtol to 1 for the whole circuit when it holds XSPICE
-* devices; put back the default of 7
-set xtrtol=7
+* devices. 14 takes a third fewer timepoints than the default of 7 and
+* follows the same lock within a cycle; against trtol 1 the ring's frequency
+* is off by 1.1% at most at either (doc/verification.md).
+set xtrtol=14
 .endc

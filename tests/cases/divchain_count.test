@@ -16,9 +16,9 @@ set script [file join [file dirname [info script]] .. .. scripts divchain_count.
 # and 12 cycles in turn, so its falling edges are spaced unlike its rising
 # ones. Options: -glitch (div_out high for the first 5 ns, as at the start
 # of a real run), -held (rst_n never released), -dead (lo flat), -columns
-# (the header to write).
+# (the header to write), -tail (time the table runs on after the last edge).
 proc chain {path divisions args} {
-    set options [dict merge {-glitch 0 -held 0 -dead 0 -delay {} -columns {time lo div_out rst_n}} $args]
+    set options [dict merge {-glitch 0 -held 0 -dead 0 -delay {} -tail 5e-9 -columns {time lo div_out rst_n}} $args]
     set pi [expr {acos(-1.0)}]
     set period 1.25e-9
     set phase 0.3
@@ -40,7 +40,7 @@ proc chain {path divisions args} {
         set cycle [expr {$cycle + $cycles}]
         incr index
     }
-    set length [expr {[lindex $rises end] + 5e-9}]
+    set length [expr {[lindex $rises end] + [dict get $options -tail]}]
 
     set channel [open $path w]
     puts $channel [dict get $options -columns]
@@ -120,6 +120,14 @@ test reset-glitch {a div_out edge before the reset release is not counted} -body
 test edge-on-crossing {div_out edges on the VCO crossings, either side by 10 ps, count exactly} -body {
     miscount [chain [table aligned] {41 41 41 41 41} -delay {0 -0.38e-9 -0.36e-9 -0.38e-9 -0.36e-9 -0.38e-9}] 41
 } -result 0
+
+test cut-short {a div_out edge after the last VCO crossing ends no counted division} -body {
+    miscount [chain [table cut] {41 41 41 41 41 41} -tail 0.1e-9] 41
+} -result 0
+
+test cut-short-long {before an edge the run cut short, N + 1 still reads +1} -body {
+    miscount [chain [table cutlong] {41 41 41 41 42 41} -tail 0.1e-9] 41
+} -result 1
 
 test one-long {one division of N + 1 reads +1} -body {
     miscount [chain [table long] {41 41 42 41 41}] 41

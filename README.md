@@ -50,7 +50,7 @@ The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) 
 
     make lock      # the whole loop at tt, N = 45, with its figures
     make lock-zero # lock from 0 V after a 5 us reset, N = 50, every corner (lo_preset charging the filter)
-    make layout    # the drawn pump core, build/lo_cp.gds
+    make layout    # the drawn pump core, build/lo_cp.gds, and its netlist with parallel units merged
     make test      # tcltest cases, then signoff run on every configuration in signoff/
                    # (lo_pll_powerup first, in the background, beside the others)
     make crossed   # block benches at eight crossed corners, outside CI (doc/verification.md)
@@ -62,7 +62,7 @@ The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics, one block a file |
-| layout/ | Magic Tcl of the drawn pump core, and the script that renders its picture |
+| layout/ | Magic Tcl of the drawn pump core and of its extraction, and the script that renders its picture |
 | spice/ | hand-written top level (lo_pll.spice), the d_cosim wrapper of the divider logic, the wire loads between the blocks, and the bias, loads, program pins and ring wires that the benches share |
 | rtl/ | divider logic and its d_cosim wrapper, SystemVerilog |
 | benches/ | ngspice decks, one a bench |

@@ -1,6 +1,6 @@
 # Verification
 
-Every bench is a plain ngspice deck under benches/, run by `signoff` at the five corners of the locked limits (tt; ss at 1.62 V, -40 and 125 C; ff at 1.98 V, -40 and 125 C), with fixed-seed mismatch runs where a row asks for them. A Tcl script under scripts/ reads what the deck wrote and prints the figures. The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it simulates its extracted netlist (capacitance only). The other analog leaves are simulated from their xschem netlists, with the kit's junction areas and estimated wire loads.
+Every bench is a plain ngspice deck under benches/, run by `signoff` at the five corners of the locked limits (tt; ss at 1.62 V, -40 and 125 C; ff at 1.98 V, -40 and 125 C), with fixed-seed mismatch runs where a row asks for them. A Tcl script under scripts/ reads what the deck wrote and prints the figures. The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it simulates its extracted netlist (capacitance only), with the parallel units of its arrays merged by Magic (layout/lo_cp_extract.tcl). The other analog leaves are simulated from their xschem netlists, with the kit's junction areas and estimated wire loads.
 
 Stimulus and loads that several benches share are written once under spice/ and included by each of them: the 10 uA ibias source with its 10 MOhm (bench_bias.spice), the 100 fF LO loads (lo_loads.spice), the program pins set from .param n (program_bits.spice) and the 3 fF ring-node wires (lo_ring_wires.spice). The top level places the same ring wires, so the VCO on the vco, iq, startup and divchain benches is the one in the loop.
 
@@ -21,7 +21,19 @@ Stimulus and loads that several benches share are written once under spice/ and 
 
 Reference cycle k is the window from half a period before the k-th rising edge of ref_in after release to half a period after it. A cycle is clean when up and dn each pulse exactly once in it and both pulses are under 1 ns. lock_cycles is the first cycle that starts ten clean cycles in a row over which the LO's mean frequency, from its first to its last rising zero crossing, is n x 10 MHz within 0.1%, and vctrl stays at least 0.1 V from both rails. Over those ten cycles, ripple_mv is the peak-to-peak of vctrl, pulse_ps the mean of the shorter pulse of each cycle (the reset pulse), and power_mw the mean supply current times vdd. A run whose vctrl is not at its start level within 10 mV fails, and so does a run with no lock. The lock bench checks 0.8 V at release, which also shows that 100 ns of reset, with lo_preset pulling the filter toward its own level, leaves the start where the row puts it. The lock_zero bench checks 0 V at time 0, since lo_preset moves vctrl during its 5 us of reset.
 
-The deck stops itself. It runs in steps of five reference cycles from cycle 15, runs the lock detector on what it has after each step, and ends once the detector has seen ten locked cycles, or after 100 cycles. The loop run uses device bypass, KLU, trtol 7 in place of the 1 that ngspice sets for circuits with XSPICE devices, and a 50 ps step bound, all from spice/loop_options.spice. Together they run about three times faster than ngspice's defaults. The divchain deck reads the same file, so the prescaler and the logic are shown to count right under exactly these settings, from the VCO floor to its ceiling, at every corner. The other benches keep the defaults. The deck also writes ngspice's rusage to rusage.txt in its run folder.
+The deck stops itself. It runs in steps of five reference cycles from cycle 15, runs the lock detector on what it has after each step, and ends once the detector has seen ten locked cycles, or after 100 cycles. The loop run uses device bypass, KLU, trtol 14 in place of the 1 that ngspice sets for circuits with XSPICE devices, and a 50 ps step bound, all from spice/loop_options.spice. The divchain deck reads the same file, so the prescaler and the logic are shown to count right under exactly these settings, from the VCO floor to its ceiling, at every corner. The other benches keep the defaults. The deck also writes ngspice's rusage to rusage.txt in its run folder.
+
+trtol also moves the ring's simulated frequency. The table gives the divchain deck's VCO over its ramp at N = 41 against the same deck at trtol 1, in 100 ns windows over the whole run, from the floor through the ramp to the ceiling (scratch runs of `signoff sim signoff/lo_pll.toml divchain` with the trtol changed; trtol 7 from the CI run at commit 1c83d6b, except tt, a scratch run).
+
+| Corner | VCO at trtol 1 (MHz) | trtol 7 | trtol 14 |
+|---|---|---|---|
+| tt | 231 to 813 | -0.54 to -0.07% | -0.70 to 0.10% |
+| ss_hot | 205 to 594 | -1.16 to -0.25% | -1.06 to -0.53% |
+| ss_cold | 232 to 739 | -0.83 to 0.08% | -0.89 to 0.11% |
+| ff_hot | 252 to 860 | -0.56 to -0.26% | -0.76 to -0.31% |
+| ff_cold | 262 to 988 | -0.89 to 0.02% | -1.02 to 0.27% |
+
+The loop takes up such an offset with about 2 mV of vctrl, and the lock test reads the frequency that the loop reached. The lock figures at trtol 14 and 7 agree within a cycle (doc/design_notes.md).
 
 ## Other figures
 
