@@ -30,3 +30,7 @@ Facts about the tools that cost time to find here, beside the ones the team alre
 - Device internals such as `@m.xcp.xmup_src0.msky130_fd_pr__pfet_01v8[vdsat]` are reachable while a block is simulated from its schematic. An extracted netlist renames the devices.
 - signoff simulates with the kit's continuous models in libs.tech/combined. The binned models in libs.tech/ngspice gave noticeably different corner frequencies for the same VCO, so tune with the combined set.
 - Tcl's `string is double` accepts `nan` and `Inf`; scripts/wave.tcl refuses both.
+
+## Icarus
+
+- `$isunknown` on a concatenation returned 1 with every bit known (Icarus 13); on a plain vector it works. The divider benches test each output on its own.

@@ -16,6 +16,8 @@ Stimulus and loads that several benches share are written once under spice/ and 
 | iq | lo_bias, lo_vco, lo_lobuf | vctrl searched to give 450 MHz in each sample | error_deg |
 | startup | lo_bias, lo_vco, lo_lobuf | vdd ramped from 0 in 1 us; ring released from the alternate stalled state, both polarities, at vctrl = 0 and 0.5 V | bias_ns, vco_ns |
 | divchain | lo_bias, lo_vco, lo_lobuf, lo_presc, the logic, lo_pfd as load | vctrl held at 0 V for 400 ns, ramped to vdd over 1.5 us and held there, N = 41 and 50, under the lock deck's simulator settings | miscount |
+| divider | rtl/lo_divider.sv in Icarus, once (scripts/divider_bench.sh) | benches/lo_divider_tb.sv: behind a behavioural 2/3 prescaler, every P from 0 to 31, all 1024 ordered changes of P at the edges of a division and inside it, 24 resets in mid-count, 200 random changes, each division checked against 32 + P with P taken at its start; benches/lo_divider_reset_tb.sv: every input starts unknown, then reset, P and the clock, with P stepped so that p0q and mod1 both move | failures, unknown_outputs |
+| flow | rtl/lo_divider.sv through the stock OpenROAD flow on sky130hd, once (flow/run.sh, flow/config.mk, flow/constraint.sdc) | fo at 250 MHz, 5% derate, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty; mod1 and p0q due one VCO period at the ss_hot ceiling (594 MHz) less 0.2 ns of prescaler setup after fo; then the routed design timed at half each corner's VCO ceiling with that corner's nearest Liberty | setup_slack_ns, hold_slack_ns, route_violations, half_ceiling_setup_slack_ns |
 
 ## Lock
 
