@@ -28,15 +28,17 @@ unit:
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, whole. The power-up configuration holds the
-# two longest runs, so it starts first and runs beside the others; its output
-# is kept in build/ and printed whole once every run has ended.
+# two longest runs, so it starts first on two cores of its own and runs beside
+# the others, which share the rest; its output is kept in build/ and printed
+# whole once every run has ended.
 FIRST := signoff/lo_pll_powerup.toml
 CONFIGS := $(filter-out %.limits.toml $(FIRST),$(wildcard signoff/*.toml))
+REST_CORES := $(shell n=$$(nproc); echo $$(( n > 3 ? n - 2 : 1 )))
 signoff: all
 	@test -f $(FIRST) || { echo "no $(FIRST)"; exit 1; }
 	@status=0; \
-	signoff run $(FIRST) > $(BUILD)/signoff_first.log 2>&1 & first=$$!; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	signoff run -j 2 $(FIRST) > $(BUILD)/signoff_first.log 2>&1 & first=$$!; \
+	for config in $(CONFIGS); do signoff run -j $(REST_CORES) $$config || status=1; done; \
 	wait $$first || status=1; \
 	cat $(BUILD)/signoff_first.log; \
 	exit $$status
