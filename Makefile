@@ -56,11 +56,14 @@ $(BUILD)/lo_cp.gds: layout/lo_cp.tcl | $(BUILD)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "Magic wrote no GDS for lo_cp"; exit 1; }
 
-# its netlist for simulation, parallel units merged
+# its netlist for simulation, parallel units merged; the kit's models scale
+# mismatch by mult, not by the instance's M, so merged devices carry both
 $(BUILD)/lo_cp_extracted.spice: layout/lo_cp_extract.tcl $(BUILD)/lo_cp.gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@grep -q '^.subckt lo_cp vdd vss iref up upb dn dnb out dum$$' $@ || { echo "Magic wrote no netlist for lo_cp"; exit 1; }
+	sed -i 's/ M=\([0-9][0-9]*\)$$/ M=\1 mult=\1/' $@
+	@! grep -q ' M=[0-9]*$$' $@ || { echo "merged devices without mult in $@"; exit 1; }
 
 # xschem leaves to SPICE subcircuits
 $(BUILD)/%.spice: xschem/%.sch | $(BUILD) $(HOME)/.xschem

@@ -52,6 +52,8 @@ Both came from the prescaler ("Prescaler toggled on every clock near the VCO flo
 
 **CI over its two hours (mended).** The landing of the lo_preset change did not finish CI within its 120 minutes: on 8 cores here the same CI had taken 107 minutes and 733 core-minutes, and the two lock_zero runs alone took 92 and 97 CPU-minutes. Scratch runs of the first 400 ns of the lock deck at tt, N = 50 (four runs sharing the machine) showed where the time went. Every sky130 transistor brings about five equations of its own, and its load and factoring cost scale with that, idle or not: a second, idle copy of lo_pfd (104 transistors) added 568 equations and made the run 67% slower. The extracted pump core held 163 transistors, one for each unit and dummy of its common-centroid arrays. layout/lo_cp_extract.tcl now writes the netlist that every bench simulates, with Magic merging units that share all four nets and their size (48 transistors, 1722 equations for the whole loop in place of 2297); the 400 ns ran in 88 s against 119 s, with vctrl within 0.74 mV and the PFD edges within 35 ps of the unmerged run. signoff still extracts the drawn cell itself and matches both. The second step was trtol. With 14 in place of 7 the same 400 ns took 47 s, since a third fewer timepoints are taken. Whole lock runs with the merged core (scratch runs, `signoff sim signoff/lo_pll.toml lock`) agree with the CI run within a cycle: tt, N = 50, 35 cycles, 1.61 mV, 336 ps at trtol 14 and 35 cycles, 1.62 mV, 327 ps at 7, against 34, 1.72 mV, 327 ps in CI; ss_cold 63 cycles and 1.32 mV against 62 and 1.43; ff_hot 34 and 1.81 mV against 33 and 1.89. The run at ss_cold took 1293 s of analysis against 4273 s in CI. The ring's frequency moves with trtol: against trtol 1, the divchain deck's VCO over its ramp (N = 41, 100 ns windows, every corner) reads from 1.06% slow to 0.27% fast at 14, and from 1.16% slow to 0.08% fast at 7 (doc/verification.md). The loop corrects that by about 2 mV of vctrl, and the lock test reads the frequency the loop reached, so the rows see no difference. The divchain deck at trtol 14 counted right at every corner for N = 41 and 50, and its post script was mended on the way: a div_out edge after the last VCO crossing of a run (ff_cold, N = 50) had stopped it with an error, though it only ends a division that the run cut short.
 
+**Merged netlist lost the pump's mismatch averaging (mended).** The first CI with the merged netlist (commit 1b96756) read cp_mismatch_mc at -8.37 to 6.60% (3 sigma of 30 samples at tt) against 6%, where the unmerged netlist had given -3.14 to 3.01%. Magic writes a merged group as one device with M, and the kit's models draw a transistor's mismatch with an area of w l mult, so each group of ten source units drew the mismatch of one unit for all ten. `make layout` now gives each merged device mult beside M (a check refuses a merged device without it), and the same 30 samples read -3.74 to 2.98% (`signoff sim signoff/lo_pll.toml cp --corner tt --samples 30`). mult enters only the mismatch terms, so the corner runs do not move. The CI run took 74 minutes and 474 core-minutes on 8 cores, against 107 and 733 before (README).
+
 **First preset too slow at the slow corners (mended).** The first cut of lo_preset fed its replica from vdd through one 2.9 kOhm resistor and reached vctrl through a transmission gate. After 5 us from 0 V it left vctrl at 0.706 V at ss_hot and 0.749 V at ss_cold, against 0.788 V at tt (scratch runs of the cell with the filter at every corner). The charge from 0 V was limited by the resistor's current, which falls at low supply and high sheet resistance, and the gate's resistance rose near mid-rail at 1.62 V. The resistor became a fixed 600 uA from ibias, the gate became switches in the source and under the replica, and the output reaches C1 through 940 Ohm (0.781 to 0.821 V after 5 us in the preset bench). A replica at about 10 uA a unit, which would have put the slow corners nearer their lock points at N = 50, was tried and dropped: it also raised the fast corners to 0.87 to 0.90 V and moved vctrl by up to 5.6 mV in 100 ns of reset (8.6 mV with half the series resistance, which got the slow corners to 0.90 to 0.91 V).
 
 **The lock deck starts from an operating point that is not one (open).** Found while checking the start with lo_preset in place: ngspice's dynamic gmin stepping fails on the whole loop, and the true gmin stepping that follows ends on a state that cannot be a DC solution: ibias sits at 11 mV although 10 uA flows into it, the PFD's outputs and lo_preset's rst at about half the supply, and the replica node at 46 mV (tt, N = 50, the first point of the CI run's lock run). The same happened before lo_preset (the first point of a run of the earlier tree shows ibias at 11 mV too). The circuit settles within the 100 ns of reset, so the pump, which is idle then, never showed it, but lo_preset, starting from that state, pulls C1 toward its still-rising replica and moves vctrl at release by -9.7 mV at ff_cold, -8.1 at ff_hot, -6.8 at tt, -4.3 at ss_hot and +1.0 at ss_cold, against the 10 mV that the lock bench allows and the +1.3 mV or less that the preset bench gives from a settled state. A .nodeset on ibias did not help, and source stepping without gmin stepping failed. The start of the lock rows is therefore within its limit but nearly at it; a fix is listed in signoff/pending. Tried since, on the deck with the merged core (scratch runs at tt): 1000 DC iterations in place of 100 ended on the same state; with gmin stepping off, ngspice fell back to its transient operating point, which gave the right state for a bare `op` (ibias at 0.874 V, the PFD cleared, the preset's replica at 0.835 V) but took minutes, since the digital bridges make ngspice solve it several times, and a shorter one (50 ns in 0.5 ns steps) left 5.7 A in the supply and stopped the transient at its first point. None of these is in the deck.

@@ -18,7 +18,7 @@ Facts about the tools that cost time to find here, beside the ones the team alre
 - reltol moves a ring oscillator's simulated frequency: on the whole loop, 2e-3 against 1e-3 moved the locked vctrl by 3 mV (about 0.7% of frequency), 5e-4 by 0.7 mV. A larger step bound changed nothing, and gear integration ran slower.
 - For the whole loop, `set xtrtol=7`, a 50 ps step bound, `bypass=1` and `klu` ran about three times faster than the defaults on the same trajectory. `reltol=3e-3` was faster still but changed the acquisition. About two thirds of the time goes into loading the devices.
 - Each sky130 transistor adds about five equations (its internal nodes), and costs load and factoring time whether it switches or not: on the whole loop an idle extra copy of the PFD's 104 transistors made a run 67% slower. Fewer instances is the first speed-up.
-- Magic's `ext2spice merge conservative` merges extracted devices that share all four nets and their size into one with `M=`, and gives it the first unit's diffusion areas. On the pump core it left 48 transistors of 163, and the loop ran within 0.74 mV of the unmerged netlist. signoff accepts such a netlist as `extracted =` once it matches the schematic.
+- Magic's `ext2spice merge conservative` merges extracted devices that share all four nets and their size into one with `M=`, and gives it the first unit's diffusion areas. The sky130 models draw mismatch with an area of w l mult and ignore M, so a merged device needs `mult=` equal to its M, or a mismatch run gives the whole group one unit's mismatch. On the pump core it left 48 transistors of 163, and the loop ran within 0.74 mV of the unmerged netlist. signoff accepts such a netlist as `extracted =` once it matches the schematic.
 - trtol 14 (`set xtrtol=14`) takes a third fewer timepoints than 7 on the whole loop, with the lock figures within a cycle. A ring's simulated frequency moves with trtol by up to about 1% (against trtol 1, at 7 and at 14 alike).
 
 ## signoff
