@@ -28,7 +28,7 @@ The buffer is a folded cascode with two input pairs. A native nfet_03v3_nvt pair
 
 ### Layout
 
-layout/lo_cp.tcl draws the core in Magic from the kit's own device generators (`make layout` writes build/lo_cp.gds), and every bench that holds lo_cp simulates its extracted netlist. That netlist comes from layout/lo_cp_extract.tcl, which `make layout` also runs: Magic extracts the flattened cell with its wiring capacitance and merges the unit devices that share all four nets and their size into one device with a multiplier, which leaves 48 transistors in place of 163 (signoff matches it against the schematic and against Magic's own extraction). The devices sit in seven rows with metal1 channels between them, and metal2 spines on the left join each net's tracks.
+layout/lo_cp.tcl draws the core in Magic from the kit's own device generators (`make layout` writes build/lo_cp.gds), and every bench that holds lo_cp simulates its extracted netlist. That netlist comes from layout/lo_cp_extract.tcl, which `make layout` also runs: Magic extracts the flattened cell with its wiring capacitance and merges the unit devices that share all four nets and their size into one device with a multiplier (M, and mult for the kit's mismatch model, which takes the area from it), which leaves 48 transistors in place of 163 (signoff matches it against the schematic and against Magic's own extraction). The devices sit in seven rows with metal1 channels between them, and metal2 spines on the left join each net's tracks.
 
 | Row | Contents | Order |
 |---|---|---|
