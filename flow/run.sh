@@ -57,8 +57,11 @@ number violations "$violations"
 # half the VCO ceiling
 # Each corner's Liberty runs at half that corner's VCO ceiling at vctrl = vdd,
 # with mod1 and p0q due one VCO period less the prescaler's setup after fo.
-# The Liberty is the kit's nearest to each corner's supply and temperature,
-# and ff_cold takes the vco bench's 1022 MHz, above the divchain ramp's 988.
+# The Liberty is the kit's nearest to each corner's supply and temperature.
+# The ceilings are rounded up from the VCO's top in the vco and divchain
+# benches (596, 740, 813 and 860 MHz at ss_hot, ss_cold, tt and ff_hot), except
+# ff_cold, which keeps the 1022 MHz of the plan's budget: both benches now give
+# about 990 MHz there, so the higher figure leaves margin.
 worst=
 while read -r corner mhz cells; do
   period=$(awk -v f="$mhz" 'BEGIN { printf "%.4f", 2000 / f }')
