@@ -26,7 +26,7 @@ set_false_path -hold -from [get_ports {p[*]}]
 # prescaler controls
 # The prescaler must see mod1 and p0q one VCO period at its ceiling, less its
 # 0.2 ns setup, after fo. That period follows the corner: we take the ss_hot
-# ceiling of 594 MHz (1.68 ns) for the flow's slow Liberty, and flow/run.sh
+# ceiling of about 595 MHz (1.68 ns) for the flow's slow Liberty, and flow/run.sh
 # times each corner's Liberty against its own ceiling, down to 0.98 ns
 # (1022 MHz) at ff_cold.
 set vco_period 1.68

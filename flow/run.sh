@@ -58,8 +58,8 @@ number violations "$violations"
 # Each corner's Liberty runs at half that corner's VCO ceiling at vctrl = vdd,
 # with mod1 and p0q due one VCO period less the prescaler's setup after fo.
 # The Liberty is the kit's nearest to each corner's supply and temperature.
-# The ceilings are rounded up from the VCO's top in the vco and divchain
-# benches (596, 740, 813 and 860 MHz at ss_hot, ss_cold, tt and ff_hot), except
+# The ceilings are the VCO's top in the vco and divchain benches, rounded up
+# (595.6, 740.2, 813.4 and 859.7 MHz at ss_hot, ss_cold, tt and ff_hot), except
 # ff_cold, which keeps the 1022 MHz of the plan's budget: both benches now give
 # about 990 MHz there, so the higher figure leaves margin.
 worst=
@@ -75,9 +75,9 @@ while read -r corner mhz cells; do
     worst=$slack_ns
   fi
 done <<'CEILINGS'
-ss_hot 594 ss_100C_1v60
-ss_cold 739 ss_n40C_1v60
-tt 813 tt_025C_1v80
+ss_hot 596 ss_100C_1v60
+ss_cold 741 ss_n40C_1v60
+tt 814 tt_025C_1v80
 ff_hot 860 ff_100C_1v95
 ff_cold 1022 ff_n40C_1v95
 CEILINGS

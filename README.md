@@ -42,7 +42,7 @@ The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it s
 | VCO range over that ramp (MHz) | | 231 to 810 | 204 to 591 | 232 to 732 | 251 to 860 | 262 to 987 |
 | Divider logic bench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | | | |
 | Divider logic flow: setup slack at the slow Liberty, hold slack at the fast, violations | at least 0, at least 0, 0 | 0.154 ns, 0.119 ns, 0 | | | | |
-| Divider logic at half the VCO ceiling, worst setup slack (ns, project row) | at least 0 | -0.44 at ss_cold, not met (signoff/pending) | | | | |
+| Divider logic at half the VCO ceiling, worst setup slack (ns, project row) | at least 0 | -0.44 at ss_cold, not met (signoff/pending; -0.447 with the ceilings raised to the vco bench's, flow/run.sh after the CI run) | | | | |
 | lo_cp DRC errors (KLayout, Magic), LVS | 0, match | 0, 0, match | | | | |
 
 Mismatch runs are at tt only. The ss and ff start-up columns hold the same figures because the temperature sweep (`at = {temp = [-40, 125]}`) sets the temperature of both. The lock from 0 V is a project row (signoff/lo_pll_powerup.toml) that CI runs at ss_hot and ss_cold, where N = 50 locks highest above the preset level and settles slowest; their figures are from the CI run, and those at tt, ff_hot and ff_cold from `signoff sim signoff/lo_pll_powerup.toml lock_zero` at those corners, as `make lock-zero` runs it, on the circuits and settings of commit ce9c5a8 (the same as 1b96756 for the loop). The ff_cold run of that make target was started late in the session, ran beside CI, and had not reached its first lock check (cycle 15) when the session ended, so its figure is still to be taken. The divider logic figures are from its Icarus bench and the stock OpenROAD flow (flow/run.sh), which run once. The model and its rows are not built yet and stand in signoff/pending with everything else that is open. The sampled loop's margins at every corner are a hand calculation in doc/design.md, and doc/verification.md has the block benches at eight crossed corners (`make crossed`).

@@ -139,4 +139,4 @@ The remaining cells of the modulus chain are one synchronous down-counter clocke
 
 In ngspice the logic runs in Icarus through d_cosim (spice/lo_divider.spice). Input bridges switch at vdd/2 with 10 ps of delay, output bridges give 50 ps edges, and the d_cosim delay stands for the clock-to-output of sky130_fd_sc_hd__dfrtp_1 from the kit's Liberty: 0.36 ns at tt_025C_1v80, 0.77 ns at ss_n40C_1v60 and 0.23 ns at ff_n40C_1v95, chosen in the deck by vdd. Each output passes a kit inverter before it reaches an analog block.
 
-The logic goes through the kit's stock OpenROAD flow on sky130hd (flow/run.sh) at 250 MHz with a 5% derate, timed with the slow and fast Liberty. The prescaler must see mod1 and p0q one VCO period at its ceiling, less its 0.2 ns setup, after fo. That period follows the corner, so the flow's slow Liberty (ss_100C_1v60) is held to the ss_hot ceiling of 594 MHz, where mod1 and p0q are due 1.48 ns after fo. Held to the ff_cold ceiling instead (0.78 ns), the slow Liberty misses by 0.55 ns, since its flops alone take about 0.9 ns from clock to output behind a 0.44 ns clock tree. The routed design is then timed once more at each corner with fo at half that corner's ceiling, against the kit's Liberty nearest to the corner. ss_cold is the hard case: its logic is as slow as at ss_hot but its ring is faster (739 MHz), and the count decode misses by 0.44 ns (signoff/pending). The divchain bench counts right up to the ceiling at every corner, but its logic runs in Icarus with one fixed clock-to-output delay, so it cannot show this path.
+The logic goes through the kit's stock OpenROAD flow on sky130hd (flow/run.sh) at 250 MHz with a 5% derate, timed with the slow and fast Liberty. The prescaler must see mod1 and p0q one VCO period at its ceiling, less its 0.2 ns setup, after fo. That period follows the corner, so the flow's slow Liberty (ss_100C_1v60) is held to the ss_hot ceiling of about 595 MHz, where mod1 and p0q are due 1.48 ns after fo. Held to the ff_cold ceiling instead (0.78 ns), the slow Liberty misses by 0.55 ns, since its flops alone take about 0.9 ns from clock to output behind a 0.44 ns clock tree. The routed design is then timed once more at each corner with fo at half that corner's ceiling, against the kit's Liberty nearest to the corner. ss_cold is the hard case: its logic is as slow as at ss_hot but its ring is faster (741 MHz), and the count decode misses by 0.45 ns (signoff/pending). The divchain bench counts right up to the ceiling at every corner, but its logic runs in Icarus with one fixed clock-to-output delay, so it cannot show this path.
