@@ -40,6 +40,8 @@ At ff_cold the threshold is higher, so a2 sagged more slowly and sat near the ne
 
 The clock PMOS of both first stages now sits next to the output (vdd, data PMOS, clock PMOS, a1), so nothing can share charge with a1 or b1 while clk is high. Weak keepers (0.42/1 um) hold every node that would otherwise float: a2 and b2 through a PMOS gated by na and nb while clk is high, and na and nb through a weak inverter from a and b while clk is low (b is a new small inverter on nb). The same scratch runs count N in every division with either setting, and the divchain bench now ramps vctrl from 0 V to vdd under the loop's own settings at every corner.
 
+**Divider logic too slow at half the ss_cold ceiling (open).** The first run of the stock flow (flow/run.sh) met setup at 250 MHz only once mod1 and p0q were held to the budget of the ss_hot ceiling at the slow Liberty: held to the ff_cold budget (0.78 ns after fo), the slow Liberty's flops alone take about 0.9 ns behind a 0.44 ns clock tree, and setup read -0.546 ns. Clearing the platform's adder map gained 0.42 ns at ss_hot, and -noabc cost 0.47 ns at ss_cold, so neither is used. Timed at half each corner's ceiling, ss_cold misses by 0.447 ns (741 MHz, ss_n40C_1v60 Liberty): its logic is as slow as at ss_hot while its ring is faster. The count decode into half and p0q and the path to mod1 and p0q both miss; a faster decode (a one-hot or pre-decoded count) is the likely fix and is not built (signoff/pending).
+
 ## Loop
 
 **No lock at the ff corners (mended).** At ff_hot both lock runs (N = 40 and 50), and at ff_cold the run at N = 40, pulled vctrl toward 0 V with dn pulses of 40 to 99 ns in most cycles, while the VCO fell toward its floor (263 MHz at ff_hot). At ff_cold, N = 50, the loop hovered near 0.55 V with pulses of 3 to 15 ns that changed side from cycle to cycle, and it had not locked after 100 cycles.
