@@ -47,7 +47,7 @@ The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it s
 
 Mismatch runs are at tt only. The ss and ff start-up columns hold the same figures because the temperature sweep (`at = {temp = [-40, 125]}`) sets the temperature of both. The lock from 0 V is a project row (signoff/lo_pll_powerup.toml) that CI runs at ss_hot and ss_cold, where N = 50 locks highest above the preset level and settles slowest; their figures are from the CI run, and those at tt, ff_hot and ff_cold from `signoff sim signoff/lo_pll_powerup.toml lock_zero` at those corners, as `make lock-zero` runs it, on the circuits and settings of commit ce9c5a8 (the same as 1b96756 for the loop). The ff_cold run of that make target was started late in the session, ran beside CI, and had not reached its first lock check (cycle 15) when the session ended, so its figure is still to be taken. The divider logic figures are from its Icarus bench and the stock OpenROAD flow (flow/run.sh), which run once. The model and its rows are not built yet and stand in signoff/pending with everything else that is open. The sampled loop's margins at every corner are a hand calculation in doc/design.md, and doc/verification.md has the block benches at eight crossed corners (`make crossed`).
 
-The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) at commit 1b96756 took 4417 s (74 minutes) of wall time and 474 core-minutes of CPU (user and system time of every process it ran) on this 8-core machine; for its last 30 minutes one lock_zero run outside CI shared the machine. It ended SIGNOFF PASS for lo_cp and lo_pll_powerup and SIGNOFF FAIL for lo_pll, on one row outside signoff/pending: cp_mismatch_mc read -8.37 to 6.60% against 6%. Magic's merged devices carry their count as M, while the kit's models take the area for mismatch from mult, so each merged group drew one unit's mismatch for all its units. The next commit gives every merged device mult as well. On that commit, `signoff run signoff/lo_cp.toml` passed (DRC, LVS, extraction, cp_mismatch, both faults) and the row itself, run alone on a clean clone of the final commit (`signoff run signoff/lo_pll.toml --only =spec --items=cp_mismatch_mc`), passed with a 3-sigma range of -3.74 to 2.98%, the figure in the table (the same as `signoff sim signoff/lo_pll.toml cp --corner tt --samples 30`). mult enters only the mismatch terms, which are off at the corners, so no other figure of the run can move; the whole of CI was not run again on it, since the session ended first. The loop runs are most of the time: a lock run took 9 to 46 minutes (18 at tt, N = 45; 44 and 46 at ff_cold, where a simulated microsecond costs about twice what it costs at the other corners), 265 minutes for all eleven, and the two lock_zero runs 40 and 46, on two cores of their own. The ten divchain runs took 4 to 14 minutes each, the flow about 2.5. Against the previous CI (107 minutes, 733 core-minutes), the merged netlist of the drawn core (48 transistors in place of 163) and trtol 14 cut the loop runs: tt, N = 50, took 1071 s against 2715 s, ss_cold, N = 50, 1740 s against 4377 s, and ff_cold, N = 40, 2661 s against 3721 s; the old runs had ten runs sharing the eight cores, the new ones eight. This still misses the 60 minutes and 300 core-minutes aimed for. A 2-core machine would need about four hours.
+The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) at commit 1b96756 took 4417 s (74 minutes) of wall time and 474 core-minutes of CPU (user and system time of every process it ran) on this 8-core machine; for its last 30 minutes one lock_zero run outside CI shared the machine. It ended SIGNOFF PASS for lo_cp and lo_pll_powerup and SIGNOFF FAIL for lo_pll, on one row outside signoff/pending: cp_mismatch_mc read -8.37 to 6.60% against 6%. Magic's merged devices carry their count as M, while the kit's models take the area for mismatch from mult, so each merged group drew one unit's mismatch for all its units. The next commit gives every merged device mult as well. On that commit, `signoff run signoff/lo_cp.toml` passed (DRC, LVS, extraction, cp_mismatch, both faults) and the row itself, run alone on a clean clone of commit dad8d29 (`signoff run signoff/lo_pll.toml --only =spec --items=cp_mismatch_mc`), passed with a 3-sigma range of -3.74 to 2.98%, the figure in the table (the same as `signoff sim signoff/lo_pll.toml cp --corner tt --samples 30`). mult enters only the mismatch terms, which are off at the corners, so no other figure of the run can move; the whole of CI was not run again on it, since the session ended first. The loop runs are most of the time: a lock run took 9 to 46 minutes (18 at tt, N = 45; 44 and 46 at ff_cold, where a simulated microsecond costs about twice what it costs at the other corners), 265 minutes for all eleven, and the two lock_zero runs 40 and 46, on two cores of their own. The ten divchain runs took 4 to 14 minutes each, the flow about 2.5. Against the previous CI (107 minutes, 733 core-minutes), the merged netlist of the drawn core (48 transistors in place of 163) and trtol 14 cut the loop runs: tt, N = 50, took 1071 s against 2715 s, ss_cold, N = 50, 1740 s against 4377 s, and ff_cold, N = 40, 2661 s against 3721 s; the old runs had ten runs sharing the eight cores, the new ones eight. This still misses the 60 minutes and 300 core-minutes aimed for. A 2-core machine would need about four hours.
 
 ## Use
 
