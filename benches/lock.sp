@@ -39,6 +39,13 @@ xpll vdd 0 ibias ref_in rst_n p4 p3 p2 p1 p0 i_p i_n q_p q_n vctrl lo_pll
 * filter charged to the start level before release
 .ic v(vctrl)={vstart} v(xpll.zero)={vstart} v(xpll.dum)={vstart}
 
+* Bias nodes started near their level. Without them the operating point ends
+* with the bias off (ibias at 11 mV), the pump's current builds up only after
+* release, and the first division's correction is lost. ibias is 0.86 to
+* 0.89 V and the cascodes' sources about 0.17 V at every corner, and
+* the rest settles within 0.5% by release.
+.ic v(ibias)=0.87 v(xpll.xbias.n_in)=0.17 v(xpll.xbias.n_cp)=0.17 v(xpll.xbias.n_floor)=0.17
+
 .csparam nval = {n}
 .csparam vddval = {vdd}
 .csparam release = {trelease}
