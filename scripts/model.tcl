@@ -1,0 +1,382 @@
+# Model parameters from the block runs, the model's run and its figures
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here wave.tcl]
+source [file join $here cp_figures.tcl]
+source [file join $here vco_curve.tcl]
+source [file join $here lock.tcl]
+source [file join $here loop.tcl]
+
+namespace eval model {
+    variable fref 10e6
+    variable release 100e-9
+    variable noiseOffset 100e3
+    # the lock bench's own length: release plus 100.5 reference periods
+    variable tstop 10.15e-6
+    variable marginN {40 50}
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# R1, C1 and C2 of the filter from its impedance. With Y = 1/Z and
+# a = w R1 C1, Im(Y)/w = Ct - C1 a^2/(1 + a^2) and Re(Y)/w = C1 a/(1 + a^2),
+# so Ct comes from the lowest frequency and a, C1 and R1 from the point where
+# Re(Y)/w peaks (a = 1, where the fit is best conditioned).
+proc model::filterFit {columns} {
+    set freqs [wave::column $columns frequency]
+    set real [wave::column $columns z_re]
+    set imag [wave::column $columns z_im]
+    if {[llength $freqs] < 10} {
+        error "model: the filter sweep has [llength $freqs] points"
+    }
+    set points {}
+    foreach f $freqs zr $real zi $imag {
+        set magnitude [expr {$zr * $zr + $zi * $zi}]
+        if {$f <= 0.0 || $magnitude <= 0.0} {
+            error "model: filter impedance of zero at $f Hz"
+        }
+        set w [expr {2 * acos(-1) * $f}]
+        lappend points [list $w [expr {$zr / $magnitude / $w}] [expr {-$zi / $magnitude / $w}]]
+    }
+    set total [lindex $points 0 2]
+
+    set best {}
+    foreach point $points {
+        if {$best eq "" || [lindex $point 1] > [lindex $best 1]} {
+            set best $point
+        }
+    }
+    lassign $best w conductance susceptance
+    if {$conductance <= 0.0 || $best eq [lindex $points 0] || $best eq [lindex $points end]} {
+        error "model: the filter's resistive part has no peak inside the sweep"
+    }
+    set a [expr {($total - $susceptance) / $conductance}]
+    set c1 [expr {$conductance * (1 + $a * $a) / $a}]
+    set r1 [expr {$a / ($w * $c1)}]
+    set c2 [expr {$total - $c1}]
+    if {$a <= 0.0 || $c2 <= 0.0} {
+        error "model: the filter fit gives a = $a and C2 = $c2"
+    }
+
+    # the fit must give back the impedance a decade either side
+    foreach point [list [lindex $points 0] [lindex $points end]] {
+        lassign $point w
+        set fitted [model::admittance $r1 $c1 $c2 $w]
+        set measured [list [expr {[lindex $point 1] * $w}] [expr {[lindex $point 2] * $w}]]
+        set error [expr {hypot([lindex $fitted 0] - [lindex $measured 0], [lindex $fitted 1] - [lindex $measured 1])
+            / hypot([lindex $measured 0], [lindex $measured 1])}]
+        if {$error > 0.05} {
+            error [format "model: the filter fit is %.1f%% off at %.3g Hz" [expr {100 * $error}] [expr {$w / 2 / acos(-1)}]]
+        }
+    }
+    return [dict create r1 $r1 c1 $c1 c2 $c2]
+}
+
+# Y = j w C2 + j w C1 / (1 + j w R1 C1)
+proc model::admittance {r1 c1 c2 w} {
+    set a [expr {$w * $r1 * $c1}]
+    set denominator [expr {1 + $a * $a}]
+    return [list [expr {$w * $c1 * $a / $denominator}] [expr {$w * $c2 + $w * $c1 / $denominator}]]
+}
+
+# One "name = number" line of a printed vector
+proc model::printed {path name} {
+    if {![file readable $path]} {
+        error "model: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+        error "model: no number for $name in $path"
+    }
+    return $value
+}
+
+# Sample standard deviation
+proc model::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "model: a spread needs two samples or more, not $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / ($count - 1))}]
+}
+
+# Control voltage where the curve reaches a frequency, and the slope of the
+# curve's segment there (the model interpolates the same segments)
+proc model::lockPoint {volts freqs frequency} {
+    set level [vco::rising $volts $freqs $frequency]
+    foreach v $volts f $freqs {
+        if {[info exists previousV] && $level >= $previousV && $level <= $v} {
+            return [list $level [expr {($f - $previousF) / ($v - $previousV)}]]
+        }
+        set previousV $v
+        set previousF $f
+    }
+    error "model: $frequency lies outside the curve"
+}
+
+# Mean pump current at a control voltage
+proc model::pumpCurrent {levels up down at} {
+    return [expr {1e-6 * [cp::meanCurrent $levels $up $down $at]}]
+}
+
+# Reference spur of the model's VCO fed with the ripple of a locked window.
+# The window is resampled on an even grid over whole reference periods, the
+# drift taken out as the line through the first and last periods' means (a
+# harmonic of fref averages to zero over each), and the component at fref
+# modulates the VCO by kvco. A narrowband FM sideband is beta/2.
+proc model::spur {times values from to fref kvco {steps 256}} {
+    set periods [expr {int(floor(($to - $from) * $fref + 1e-6))}]
+    if {$periods < 2} {
+        error "model: the locked window is shorter than two reference periods"
+    }
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$from < $first || $from + $periods / $fref > $last} {
+        error "model: the locked window lies outside the waveform"
+    }
+    set count [expr {$periods * $steps}]
+    set dt [expr {1.0 / $fref / $steps}]
+
+    # even grid, by linear interpolation
+    set grid {}
+    set index 0
+    set length [llength $times]
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$from + $k * $dt}]
+        while {$index < $length - 2 && [lindex $times [expr {$index + 1}]] < $t} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        lappend grid [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v1}]
+    }
+
+    # drift from the first and last periods
+    set head [expr {[tcl::mathop::+ {*}[lrange $grid 0 [expr {$steps - 1}]]] / double($steps)}]
+    set tail [expr {[tcl::mathop::+ {*}[lrange $grid end-[expr {$steps - 1}] end]] / double($steps)}]
+    set slope [expr {($tail - $head) / ($periods - 1)}]
+
+    # component at fref
+    set w [expr {2 * acos(-1) / $steps}]
+    set re 0.0
+    set im 0.0
+    set k 0
+    foreach v $grid {
+        set residue [expr {$v - $slope * ($k / double($steps) - 0.5)}]
+        set re [expr {$re + $residue * cos($w * $k)}]
+        set im [expr {$im + $residue * sin($w * $k)}]
+        incr k
+    }
+    set amplitude [expr {2.0 * hypot($re, $im) / $count}]
+    set beta [expr {$kvco * $amplitude / $fref}]
+    if {$beta <= 0.0} {
+        error "model: no ripple at fref in the locked window"
+    }
+    return [list [expr {20 * log10($beta / 2.0)}] $amplitude]
+}
+
+# Noise density at one frequency, interpolated on a log axis
+proc model::density {columns name frequency} {
+    set freqs [wave::column $columns freq_hz]
+    set values [wave::column $columns $name]
+    foreach f $freqs value $values {
+        if {$value < 0.0} {
+            error "model: negative noise density $value at $f Hz in $name"
+        }
+        if {[info exists previousF] && $frequency >= $previousF && $frequency <= $f} {
+            if {$previousValue <= 0.0 || $value <= 0.0} {
+                error "model: zero noise density near $frequency Hz in $name"
+            }
+            set fraction [expr {log($frequency / $previousF) / log($f / $previousF)}]
+            return [expr {exp(log($previousValue) + $fraction * (log($value) - log($previousValue)))}]
+        }
+        set previousF $f
+        set previousValue $value
+    }
+    error "model: $frequency Hz lies outside the noise sweep of $name"
+}
+
+# Each cell's source, from the comment lines ahead of its subcircuit
+proc model::sources {netlist} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach {- cell extracted} [regexp -all -inline -line {^\* (lo_\w+)(, extracted)?.*$} $text] {
+        if {[dict exists $result $cell] && [dict get $result $cell] eq "extracted"} {
+            continue
+        }
+        dict set result $cell [expr {$extracted ne "" ? "extracted" : "schematic"}]
+    }
+    if {[dict size $result] == 0} {
+        error "model: no cells named in $netlist"
+    }
+    return $result
+}
+
+# The parameter file that the model reads
+proc model::writeParameters {path corner sources values pump vco} {
+    set channel [open $path w]
+    puts $channel "# gerfalcon-lo model parameters, written by scripts/model.tcl from the model bench's runs"
+    puts $channel "corner [join $corner]"
+    dict for {cell kind} $sources {
+        set origin [expr {$kind eq "extracted" ? "build/${cell}_extracted.spice" : "xschem/$cell.sch"}]
+        puts $channel "source $cell $kind $origin"
+    }
+    dict for {name value} $values {
+        puts $channel [format "param %s %.6g" $name $value]
+    }
+    foreach row $pump {
+        puts $channel [format "pump %.4f %.6e %.6e" {*}$row]
+    }
+    foreach row $vco {
+        puts $channel [format "vco %.4f %.6e" {*}$row]
+    }
+    close $channel
+}
+
+# Compile and run the model; returns its waveform's path
+proc model::run {work parameters n vstart} {
+    variable tstop
+    variable root
+    set image [file join $work model.vvp]
+    set wave [file join $work model_wave.txt]
+    exec iverilog -g2012 -Wall -o $image \
+        [file join $root model lo_pll_model_tb.sv] [file join $root model lo_pll_model.sv] \
+        [file join $root rtl lo_divider.sv] >@ stdout 2>@ stderr
+    exec vvp -n $image +params=$parameters +n=$n +vstart=$vstart +wave=$wave +tstop=$tstop \
+        > [file join $work model.log] 2>@ stderr
+    return $wave
+}
+
+proc model::main {work n vdd} {
+    variable fref
+    variable release
+    variable noiseOffset
+    variable marginN
+    foreach value [list $n $vdd] {
+        if {![string is double -strict $value]} {
+            error "model: '$value' is not a number"
+        }
+    }
+
+    # pump currents of the extracted core
+    lassign [cp::currents [wave::load $work/pump/cp_up.txt] [wave::load $work/pump/cp_dn.txt]] levels up down
+    set pump {}
+    foreach level $levels a $up b $down {
+        lappend pump [list $level $a $b]
+    }
+
+    # their mismatch, one figure a sample as the cp rows take it
+    set samples {}
+    foreach folder [lsort [glob -nocomplain -directory $work/mismatch -type d seed*]] {
+        lassign [cp::currents [wave::load $folder/cp_up.txt] [wave::load $folder/cp_dn.txt]] - sampleUp sampleDown
+        lappend samples [cp::mismatch $sampleUp $sampleDown]
+    }
+    set mismatchSigma [model::sigma $samples]
+
+    # filter, reset pulse and tuning curve
+    set filter [model::filterFit [wave::load $work/filter/filter_z.txt]]
+    set reset [model::printed $work/pfd/pfd_reset.txt overlap]
+    if {$reset <= 0.0 || $reset > 2e-9} {
+        error "model: a PFD reset overlap of $reset s"
+    }
+    lassign [vco::curve [wave::load $work/vco/vco_curve.txt]] volts freqsMhz
+    set freqs {}
+    set vco {}
+    foreach v $volts f $freqsMhz {
+        lappend freqs [expr {$f * 1e6}]
+        lappend vco [list $v [expr {$f * 1e6}]]
+    }
+
+    # the transistor loop, and where on the curve it locked
+    set loopColumns [wave::load $work/loop/lock_wave.txt]
+    set loop [lock::judge $loopColumns $n $vdd $release]
+    if {![dict get $loop locked]} {
+        error "model: the transistor loop did not lock at N = $n"
+    }
+    lassign [dict get $loop window] from to
+    set loopLevel [lindex [lock::span [wave::column $loopColumns time] [wave::column $loopColumns vctrl] $from $to] 1]
+    lassign [model::lockPoint $volts $freqs [expr {$n * $fref}]] curveLevel kvco
+    set offset [expr {$loopLevel - $curveLevel}]
+
+    set corner [list $::env(SIGNOFF_CORNER) $::env(SIGNOFF_PROCESS) $vdd $::env(SIGNOFF_TEMP)]
+    set values [dict create vdd_v $vdd fref_hz $fref r1_ohm [dict get $filter r1] \
+        c1_f [dict get $filter c1] c2_f [dict get $filter c2] reset_s $reset \
+        mismatch_sigma_pct $mismatchSigma divider_delay_s 0.0 vco_offset_v $offset]
+    set parameters [file join $work model.params]
+    model::writeParameters $parameters $corner [model::sources $::env(SIGNOFF_NETLIST)] \
+        $values $pump $vco
+
+    # the model from the loop's own vctrl at release, through the same detector
+    set modelColumns [wave::load [model::run $work $parameters $n [dict get $loop vctrl_release]]]
+    set modelLock [lock::judge $modelColumns $n $vdd $release]
+    if {![dict get $modelLock locked]} {
+        error "model: the model did not lock at N = $n"
+    }
+    set cyclesLoop [dict get $loop cycles]
+    set cyclesModel [dict get $modelLock cycles]
+    set lockError [expr {100.0 * abs($cyclesModel - $cyclesLoop) / $cyclesLoop}]
+
+    # spur from the transistor loop's ripple, at its own lock point
+    set vlock $loopLevel
+    lassign [model::spur [wave::column $loopColumns time] [wave::column $loopColumns vctrl] $from $to $fref $kvco] spur ripple
+    set icp [model::pumpCurrent $levels $up $down $vlock]
+
+    # phase noise at N, an estimate from .noise
+    set noisePump [model::density [wave::load $work/noise/noise_cp.txt] sdens_a2hz $noiseOffset]
+    set noiseFilter [model::density [wave::load $work/noise/noise_filter.txt] sdens_v2hz $noiseOffset]
+    set noiseVco [model::density [wave::load $work/noise/noise_vco.txt] sdens_v2hz $noiseOffset]
+    set noise [loop::phase_noise $icp $kvco $n [dict get $filter r1] [dict get $filter c1] \
+        [dict get $filter c2] $fref $reset $noisePump $noiseFilter $noiseVco $noiseOffset]
+
+    puts [format "loop_lock_cycles = %d" $cyclesLoop]
+    puts [format "model_lock_cycles = %d" $cyclesModel]
+    puts [format "lock_error_pct = %.2f" $lockError]
+    puts [format "spur_dbc = %.2f" $spur]
+    puts [format "pn_100k_dbchz = %.2f" [dict get $noise total]]
+    puts [format "ripple at fref %.4f mV, kvco %.1f MHz/V at %.4f V, icp %.2f uA" \
+        [expr {$ripple * 1e3}] [expr {$kvco / 1e6}] $vlock [expr {$icp * 1e6}]]
+    puts [format "vco_offset_mv = %.2f" [expr {$offset * 1e3}]]
+    puts [format "noise parts at 100 kHz: pump %.2f, filter %.2f, VCO %.2f dBc/Hz" \
+        [dict get $noise pump] [dict get $noise filter] [dict get $noise vco]]
+    puts [format "r1_ohm = %.1f" [dict get $filter r1]]
+    puts [format "c1_pf = %.2f" [expr {[dict get $filter c1] * 1e12}]]
+    puts [format "c2_pf = %.3f" [expr {[dict get $filter c2] * 1e12}]]
+    puts [format "reset_ps = %.1f" [expr {$reset * 1e12}]]
+    puts [format "mismatch_sigma_pct = %.3f" $mismatchSigma]
+
+    # the sampled loop at the ends of the band
+    foreach divide $marginN {
+        lassign [model::lockPoint $volts $freqs [expr {$divide * $fref}]] level slope
+        set current [model::pumpCurrent $levels $up $down [expr {$level + $offset}]]
+        set r1 [dict get $filter r1]
+        set c1 [dict get $filter c1]
+        set c2 [dict get $filter c2]
+        set margins [loop::margins $current $slope $divide $r1 $c1 $c2 $fref]
+        loop::table $current $slope $divide $r1 $c1 $c2 $fref 1e4 5e6 200 [file join $work loop_gain_n$divide.txt]
+        puts [format "fc_khz_n%d = %.1f" $divide [expr {[dict get $margins fc_hz] / 1e3}]]
+        puts [format "phase_margin_deg_n%d = %.2f" $divide [dict get $margins phase_margin_deg]]
+        puts [format "gain_margin_db_n%d = %.2f" $divide [dict get $margins gain_margin_db]]
+        puts [format "kvco_mhz_per_v_n%d = %.1f" $divide [expr {$slope / 1e6}]]
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] != 3} {
+        puts stderr "usage: model.tcl WORK_FOLDER N VDD"
+        exit 1
+    }
+    if {[catch {model::main {*}$::argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
