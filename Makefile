@@ -9,7 +9,7 @@ LEAVES := lo_bias lo_pfd lo_cp lo_lpf lo_preset lo_vco lo_lobuf lo_presc
 NETLISTS := $(LEAVES:%=$(BUILD)/%.spice)
 COSIM := $(BUILD)/lo_divider_cosim.vvp
 
-.PHONY: all crossed netlists layout lock lock-zero test unit signoff clean
+.PHONY: all crossed datasheet netlists layout lock lock-zero test unit signoff clean
 all: netlists $(COSIM) layout
 
 # main job: the whole loop at tt, N = 45
@@ -44,6 +44,21 @@ signoff: all
 	exit $$status
 
 test: unit signoff
+
+# doc/datasheet.md and its plots from the last whole run in build/signoff;
+# name the run, e.g. make datasheet RUN="CI run at commit abc1234".
+# matplotlib comes from PyPI into a venv of its own under build/.
+VENV := $(BUILD)/venv
+RUN ?= signoff run in build/signoff at commit $(shell git rev-parse --short HEAD 2>/dev/null)
+
+$(VENV)/matplotlib.stamp: | $(BUILD)
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib==3.11.2
+	touch $@
+
+datasheet: $(VENV)/matplotlib.stamp
+	$(VENV)/bin/python scripts/datasheet.py --run "$(RUN)"
 
 netlists: $(NETLISTS)
 
