@@ -5,7 +5,8 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root scripts lock.tcl]
 
-set work [file join [temporaryDirectory] model]
+# Images and waveforms go to a scratch folder of our own, emptied at the end
+set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] model_test_[pid]]
 file mkdir $work
 set image [file join $work lo_pll_model.vvp]
 
