@@ -6,7 +6,7 @@ and were given only the requirements and the plan. They worked cases by
 hand from the kit's model files and Liberty tables. The table keeps each
 fault they could show, what was changed, and the run that now covers it.
 Rows S1 to S3 come from a second reading of the plan and the
-specification, and rows L1 to L4 from runs on the first landed design.
+specification, and rows L1 to L5 from runs on the landed design.
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +36,8 @@ specification, and rows L1 to L4 from runs on the first landed design.
        100 uA at every corner. The loop is to be budgeted in sampled form
        at every corner and N.
      - cp bench prints icp_ua at every corner; lock rows at ff_hot N = 40
-       and ss_cold N = 50; sampled-loop margins pending with the model
-       bench
+       and ss_cold N = 50; model bench prints fc, phase and gain margin
+       of the sampled loop at N = 40 and 50 at every corner
    * - R3
      - The logic is timed at 250 MHz, but acquisition drives the VCO to
        600 MHz and more, and d_cosim checks no setup time, so every loop
@@ -52,16 +52,16 @@ specification, and rows L1 to L4 from runs on the first landed design.
        spreads about 2.8:1 over corners.
      - degrades margin
      - The budget is 200 to 600 ps, and the lock bench prints pulse_ps.
-     - lock bench at every corner (pulse_ps); the model's use of it is
-       pending
+     - lock bench at every corner (pulse_ps); the model takes the PFD's
+       own reset pulse at each corner (model bench, reset_ps)
    * - R5
      - Planted faults on loop benches would add five loop runs each and
        break the CI time aim.
      - CI time
      - No planted fault on a loop bench. A loop run ends at 100 reference
        cycles at the most.
-     - loop run time measured at tt and given in the README; planted
-       faults pending
+     - loop run time measured at tt and given in the README; the four
+       planted faults aim at the vco, cp, lvs and divider benches
    * - R6
      - With rst_n reaching only the divider, the PFD pumps vctrl up while
        reset is held, so the lock bench did not start from 0.8 V.
@@ -99,7 +99,8 @@ specification, and rows L1 to L4 from runs on the first landed design.
        a loop row.
      - untested path
      - The model bench's loop runs at N = 49, and divchain runs odd P.
-     - pending (model and divchain benches)
+     - model bench (lock_error_pct, loop at N = 49), divchain bench at
+       N = 41
    * - R10
      - Regular or LVT complementary pairs leave an input range hole near
        0.6 to 0.7 V at ss, 1.62 V, -40 C, where dum stops tracking.
@@ -121,9 +122,11 @@ specification, and rows L1 to L4 from runs on the first landed design.
      - The logic is signed off at 250 MHz but is clocked at up to 375 MHz
        during acquisition, and d_cosim has no setup checks.
      - hidden in simulation
-     - Not built yet: the flow bench is to be run at 2.67 ns (half of
-       750 MHz) with mod1 and p0q constrained to their budget.
-     - pending (flow bench)
+     - The flow bench times the routed logic at half of each corner's
+       measured VCO ceiling with mod1 and p0q held to their budget. It
+       closes at four corners and misses by 0.45 ns at ss_cold.
+     - flow bench (row flow_half_ceiling, in signoff/pending with its
+       figure)
    * - S2
      - An even ring held differential only by keepers can latch with
        alternate stages high/high and low/low, a state the ramp and a
@@ -191,3 +194,14 @@ specification, and rows L1 to L4 from runs on the first landed design.
      - One include each under spice/ for the bias source, the LO loads,
        the program pins and the ring wires, which the top level uses too.
      - vco, iq, startup, divchain and lock decks read the same includes
+   * - L5
+     - Compared with the model, the lock bench's first division after
+       release moved vctrl by under 2 mV where it should have moved it
+       by about 70 mV: its operating point left the bias off (ibias at
+       11 mV), and the bias was still coming up at release.
+     - figures from a different start
+     - The lock deck starts ibias and the bias cascodes' sources near
+       their level by .ic, so the operating point is solved around a
+       running bias.
+     - lock bench (vctrl at release); model bench at every corner
+       (lock_error_pct)

@@ -140,3 +140,49 @@ The remaining cells of the modulus chain are one synchronous down-counter clocke
 In ngspice the logic runs in Icarus through d_cosim (spice/lo_divider.spice). Input bridges switch at vdd/2 with 10 ps of delay, output bridges give 50 ps edges, and the d_cosim delay stands for the clock-to-output of sky130_fd_sc_hd__dfrtp_1 from the kit's Liberty: 0.36 ns at tt_025C_1v80, 0.77 ns at ss_n40C_1v60 and 0.23 ns at ff_n40C_1v95, chosen in the deck by vdd. Each output passes a kit inverter before it reaches an analog block.
 
 The logic goes through the kit's stock OpenROAD flow on sky130hd (flow/run.sh) at 250 MHz with a 5% derate, timed with the slow and fast Liberty. The prescaler must see mod1 and p0q one VCO period at its ceiling, less its 0.2 ns setup, after fo. That period follows the corner, so the flow's slow Liberty (ss_100C_1v60) is held to the ss_hot ceiling of about 595 MHz, where mod1 and p0q are due 1.48 ns after fo. Held to the ff_cold ceiling instead (0.78 ns), the slow Liberty misses by 0.55 ns, since its flops alone take about 0.9 ns from clock to output behind a 0.44 ns clock tree. The routed design is then timed once more at each corner with fo at half that corner's ceiling, against the kit's Liberty nearest to the corner. ss_cold is the hard case: its logic is as slow as at ss_hot but its ring is faster (741 MHz), and the count decode misses by 0.45 ns (signoff/pending). The divchain bench counts right up to the ceiling at every corner, but its logic runs in Icarus with one fixed clock-to-output delay, so it cannot show this path.
+
+## PLL model (model/lo_pll_model.sv)
+
+The chip's own simulations use a real-number SystemVerilog model of the macro with the macro's pins (ref_in, rst_n, p[4:0] in, i_p, i_n, q_p, q_n out) and vctrl as a real output. It is event-driven and runs in Icarus (`iverilog -g2012`). The blocks follow their equations:
+
+- The PFD sets up on a rising reference edge and dn on a rising divider edge, and clears both once both are high, after the corner's reset pulse. rst_n low holds both at 0, and an edge that arrives during reset or during the clear is lost, as in lo_pfd.
+- The pump puts Iup(vctrl) into the filter while up alone is high, takes Idn(vctrl) while dn alone is high, and gives Iup - Idn while both are. Both come from tables against the output voltage, taken at the event that starts a pulse and held to its end.
+- The filter (R1 and C1 in series, C2 across them) is solved exactly between events for a constant current. With Ct = C1 + C2, Cs = C1 C2 / Ct and tau = R1 Cs, a current I moves the charge at the rate I / Ct, and the difference between vctrl and C1's voltage relaxes toward I R1 C1 / Ct with time constant tau.
+- The VCO's frequency is its measured f(vctrl), interpolated, and its phase is integrated over quarter periods with the midpoint rule on the exact filter solution. I and Q are square waves a quarter period apart.
+- The divider is the logic of rtl/lo_divider.sv itself, behind a behavioural 2/3 prescaler clocked by i_p, so the first division after reset ends on the same VCO cycle as in the circuit.
+
+The model does not contain lo_preset, so the filter holds its start level during reset.
+
+### Parameter file
+
+The model reads its corner's figures from a text file (`+params=FILE`), one record a line, fields separated by spaces and `#` starting a comment.
+
+| Record | Fields | Meaning |
+|---|---|---|
+| corner | name, process, vdd (V), temperature (C) | where the figures were simulated |
+| source | cell, schematic or extracted, file | the netlist that each block's figures came from |
+| param | name, value in SI units | vdd_v, fref_hz, r1_ohm, c1_f, c2_f, reset_s, mismatch_sigma_pct, divider_delay_s |
+| pump | vout (V), Iup (A), Idn (A) | pump currents against output voltage, vout increasing |
+| vco | vctrl (V), f (Hz) | tuning curve, vctrl increasing |
+
+A missing table or parameter, an unknown record or a field that is not a number stops the model with an error. The model bench writes one file per corner (model.params in its run folder), and model/lo_pll_model.params is the file that it wrote at tt, kept as an example. The module parameter mismatch_pct scales Idn for studies (Idn (1 - mismatch_pct / 100)), and divider_delay_s adds a delay from the divider to the PFD.
+
+The testbench model/lo_pll_model_tb.sv drives the lock bench's stimulus (reference edges at 50.25 ns plus whole periods, rst_n released at 100 ns, N from `+n`, vctrl from `+vstart`) and writes the lock bench's waveform columns (`+wave=FILE`), so the lock detector of scripts/lock.tcl judges both.
+
+### Model bench
+
+The model bench (scripts/model_bench.sh, a command bench of signoff/lo_pll.toml) simulates the model's parameters at each corner from the same netlists that the other benches use, then compares the model with the transistor loop:
+
+| Step | Deck | Result |
+|---|---|---|
+| pump | benches/cp.sp, extracted lo_cp with lo_bias and lo_lpf | Iup and Idn from 0.5 to 1.1 V |
+| mismatch | benches/cp.sp with the kit's mismatch on, seeds 1 to 8 | mismatch_sigma_pct |
+| filter | benches/model_filter.sp, AC of lo_lpf | R1, C1, C2, fitted to the impedance |
+| PFD | benches/model_pfd.sp, lo_pfd driving the extracted pump | the reset pulse (up and dn both high with ref and fb rising together) |
+| VCO | benches/vco.sp | f(vctrl) from 0 V to vdd |
+| noise | benches/model_noise.sp, without KLU | current noise of the pump with both sources in out, voltage noise of the filter and of the VCO's bias path referred to vctrl |
+| loop | benches/lock.sp at N = 49 | the transistor loop's lock cycles and its locked vctrl |
+
+N = 49 makes the prescaler divide by 3 once in every division. The model then runs from the loop's own vctrl at release, and lock_error_pct is the difference of the two lock times, in cycles from the same detector, over the transistor loop's. The reference spur is the model's VCO fed with the transistor loop's ripple: the component of vctrl at 10 MHz over its ten locked cycles, after the drift is taken out, times Kvco at the lock point gives the FM index beta, and the spur is beta / 2. The phase noise at 100 kHz adds the pump's noise (its current noise density times the reset pulse over the reference period, referred to the input by 2 pi / Icp and multiplied by N), the filter's and the VCO's (both at vctrl, times Kvco / fm), each shaped by the continuous loop at 100 kHz (scripts/loop.tcl). ngspice has no periodic noise analysis, so this is an estimate. It leaves out the ring transistors' own jitter and the reference's noise.
+
+The sampled loop's margins at N = 40 and 50 use Icp and Kvco at each lock point and the fitted filter. The pump delivers a short charge once a reference period, so the sampled open-loop gain is the sum of the continuous gain over all images of the reference, L(f) = sum over k of Lc(f + k fref), which scripts/loop.tcl evaluates in closed form. fc is where abs(L) falls through 1, the phase margin is 180 degrees plus its phase there, and the gain margin is read at fref / 2, where L is real and negative.

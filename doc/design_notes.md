@@ -58,7 +58,11 @@ Both came from the prescaler ("Prescaler toggled on every clock near the VCO flo
 
 **First preset too slow at the slow corners (mended).** The first cut of lo_preset fed its replica from vdd through one 2.9 kOhm resistor and reached vctrl through a transmission gate. After 5 us from 0 V it left vctrl at 0.706 V at ss_hot and 0.749 V at ss_cold, against 0.788 V at tt (scratch runs of the cell with the filter at every corner). The charge from 0 V was limited by the resistor's current, which falls at low supply and high sheet resistance, and the gate's resistance rose near mid-rail at 1.62 V. The resistor became a fixed 600 uA from ibias, the gate became switches in the source and under the replica, and the output reaches C1 through 940 Ohm (0.781 to 0.821 V after 5 us in the preset bench). A replica at about 10 uA a unit, which would have put the slow corners nearer their lock points at N = 50, was tried and dropped: it also raised the fast corners to 0.87 to 0.90 V and moved vctrl by up to 5.6 mV in 100 ns of reset (8.6 mV with half the series resistance, which got the slow corners to 0.90 to 0.91 V).
 
-**The lock deck starts from an operating point that is not one (open).** Found while checking the start with lo_preset in place: ngspice's dynamic gmin stepping fails on the whole loop, and the true gmin stepping that follows ends on a state that cannot be a DC solution: ibias sits at 11 mV although 10 uA flows into it, the PFD's outputs and lo_preset's rst at about half the supply, and the replica node at 46 mV (tt, N = 50, the first point of the CI run's lock run). The same happened before lo_preset (the first point of a run of the earlier tree shows ibias at 11 mV too). The circuit settles within the 100 ns of reset, so the pump, which is idle then, never showed it, but lo_preset, starting from that state, pulls C1 toward its still-rising replica and moves vctrl at release by -9.7 mV at ff_cold, -8.1 at ff_hot, -6.8 at tt, -4.3 at ss_hot and +1.0 at ss_cold, against the 10 mV that the lock bench allows and the +1.3 mV or less that the preset bench gives from a settled state. A .nodeset on ibias did not help, and source stepping without gmin stepping failed. The start of the lock rows is therefore within its limit but nearly at it; a fix is listed in signoff/pending. Tried since, on the deck with the merged core (scratch runs at tt): 1000 DC iterations in place of 100 ended on the same state; with gmin stepping off, ngspice fell back to its transient operating point, which gave the right state for a bare `op` (ibias at 0.874 V, the PFD cleared, the preset's replica at 0.835 V) but took minutes, since the digital bridges make ngspice solve it several times, and a shorter one (50 ns in 0.5 ns steps) left 5.7 A in the supply and stopped the transient at its first point. None of these is in the deck.
+**The lock deck starts from an operating point that is not one (mended).** Found while checking the start with lo_preset in place: ngspice's dynamic gmin stepping fails on the whole loop, and the true gmin stepping that follows ends on a state that cannot be a DC solution: ibias sits at 11 mV although 10 uA flows into it, the PFD's outputs and lo_preset's rst at about half the supply, and the replica node at 46 mV (tt, N = 50, the first point of the CI run's lock run). The same happened before lo_preset (the first point of a run of the earlier tree shows ibias at 11 mV too). The circuit settles within the 100 ns of reset, so the pump, which is idle then, never showed it, but lo_preset, starting from that state, pulls C1 toward its still-rising replica and moves vctrl at release by -9.7 mV at ff_cold, -8.1 at ff_hot, -6.8 at tt, -4.3 at ss_hot and +1.0 at ss_cold, against the 10 mV that the lock bench allows and the +1.3 mV or less that the preset bench gives from a settled state. A .nodeset on ibias did not help, and source stepping without gmin stepping failed. The start of the lock rows was therefore within its limit but nearly at it. Tried since, on the deck with the merged core (scratch runs at tt): 1000 DC iterations in place of 100 ended on the same state; with gmin stepping off, ngspice fell back to its transient operating point, which gave the right state for a bare `op` (ibias at 0.874 V, the PFD cleared, the preset's replica at 0.835 V) but took minutes, since the digital bridges make ngspice solve it several times, and a shorter one (50 ns in 0.5 ns steps) left 5.7 A in the supply and stopped the transient at its first point. None of these is in the deck.
+
+The same state also cost the loop its first correction. Comparing the model with a scratch run of the lock bench at tt, N = 50, made before this change, showed that the loop's first dn pulse after release (29 ns, from 122.7 ns) moved vctrl by under 2 mV, where the model's moved it by 69 mV: the bias, started from 11 mV, was still coming up, so the pump had little current in the first division. The lock deck now starts ibias at 0.87 V and the sources of lo_bias's cascodes at 0.17 V by .ic. These are held only while ngspice finds the operating point, which then solves the rest of the circuit around a running bias. In scratch runs of the first 300 ns at ss_cold and ff_hot, ibias settled to 0.891 and 0.860 V, the pump's reference node was within 0.5% of its final value at release, and the floor current's node within 0.1%; in the lock run at tt, N = 49, vctrl now follows the model through the first divisions (0.7298 against 0.7298 V at 150 ns, 0.7170 against 0.7182 V at 250 ns). vctrl at release reads 0.7984 V at tt, 0.7993 at ss_hot and 0.8009 at ff_hot (N = 49), against -6.8, -4.3 and -8.1 mV from 0.8 V before.
+
+**The model locked in half the loop's time (mended).** The first model runs, with the tt figures of the block decks, locked at N = 50 in 19 cycles where a scratch run of the lock bench at tt took 35. Compared cycle by cycle, the two differed from the first division on: the loop's first dn pulse hardly moved vctrl, since its bias was still starting (previous note), and the loop's VCO needed about 10 mV more vctrl than the vco bench's curve for the same frequency, so the model started further from its lock point and settled without the loop's overshoot. With the bias started in the lock deck and the model's curve placed at the loop's lock point (vco_offset_v), the model's phase error and frequency follow the loop's over the whole acquisition, and at N = 49 the lock cycles differ by 0 to 2 (model bench at tt, ss_hot, ss_cold and ff_hot, scratch runs). The offset is 6 to 19 mV over the corners. Running the VCO deck under the loop deck's simulator settings, and with lo_presc as the buffer's load, moved the curve by under 2 mV, so its cause is still open (doc/verification.md).
 
 **Simulator settings tried against CI's cost.** Each was a scratch run of the lock bench at tt, N = 50, on a copy of the tree with the extracted core, four runs sharing the machine (`signoff sim signoff/lo_pll.toml lock --corner tt --at n=50`). With the deck's settings the run locked at cycle 25 (ripple 1.67 mV, reset pulse 327 ps, 4.62 mW) after 1722 s of analysis. A 100 ps step bound gave the same figures and time, so the 50 ps bound does not set the step. A 200 ps bound ran slower and was stopped. Gear integration ran slower than the trapezoidal rule and was stopped. reltol = 2e-3 cut the CPU for each simulated microsecond by 31% (1055 s to lock at cycle 20), but it left the locked vctrl 3 mV lower, that is, the ring's simulated frequency about 0.7% higher, and the acquisition differed from the second cycle on, while reltol = 5e-4 stayed within 0.7 mV of the deck's run over the 35 cycles it ran before the bench's time-out, 45 minutes then, stopped it, and had not locked by then (lock_cycles at least 26). A setting that moves the VCO by more than the lock test's 0.1% and the lock cycle by 5 is not one to judge the lock rows by, so reltol stays at its default. The same runs show that lock_cycles itself moves with reltol (20, 25 and at least 26 at 2e-3, 1e-3 and 5e-4): the last pulses shrink below 1 ns in a slow tail, where a small error in the phase moves the cycle at which they pass the test. The deck's figures may therefore read a few cycles early, which the margin of the lock rows (at most 62 of 80 cycles) covers; a run at 5e-4 to lock takes about twice the CPU and was not made. The divchain deck under reltol = 2e-3 counted right at every corner for N = 41 and 50, which would not have been enough on its own.
 

@@ -16,6 +16,7 @@ Stimulus and loads that several benches share are written once under spice/ and 
 | iq | lo_bias, lo_vco, lo_lobuf | vctrl searched to give 450 MHz in each sample | error_deg |
 | startup | lo_bias, lo_vco, lo_lobuf | vdd ramped from 0 in 1 us; ring released from the alternate stalled state, both polarities, at vctrl = 0 and 0.5 V | bias_ns, vco_ns |
 | divchain | lo_bias, lo_vco, lo_lobuf, lo_presc, the logic, lo_pfd as load | vctrl held at 0 V for 400 ns, ramped to vdd over 1.5 us and held there, N = 41 and 50, under the lock deck's simulator settings | miscount |
+| model | the blocks of the macro, each alone, then the whole loop (scripts/model_bench.sh, a command bench); then the SystemVerilog model in Icarus | pump and filter DC and AC runs, eight mismatch seeds of the pump, the PFD with ref and fb rising together, the VCO in 0.05 V steps under the loop deck's settings, .noise of the pump, filter and VCO bias path, and the lock deck at N = 49; the model from the loop's own vctrl at release | lock_error_pct, spur_dbc, pn_100k_dbchz; fc, phase and gain margin of the sampled loop at N = 40 and 50 |
 | divider | rtl/lo_divider.sv in Icarus, once (scripts/divider_bench.sh) | benches/lo_divider_tb.sv: behind a behavioural 2/3 prescaler, every P from 0 to 31, all 1024 ordered changes of P at the edges of a division and inside it, 24 resets in mid-count, 200 random changes, each division checked against 32 + P with P taken at its start; benches/lo_divider_reset_tb.sv: every input starts unknown, then reset, P and the clock, with P stepped so that p0q and mod1 both move | failures, unknown_outputs |
 | flow | rtl/lo_divider.sv through the stock OpenROAD flow on sky130hd, once (flow/run.sh, flow/config.mk, flow/constraint.sdc) | fo at 250 MHz, 5% derate, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty; mod1 and p0q due one VCO period at the ss_hot ceiling (594 MHz) less 0.2 ns of prescaler setup after fo; then the routed design timed at half each corner's VCO ceiling with that corner's nearest Liberty | setup_slack_ns, hold_slack_ns, route_violations, half_ceiling_setup_slack_ns |
 
@@ -48,6 +49,32 @@ The loop takes up such an offset with about 2 mV of vctrl, and the lock test rea
 - miscount is the largest departure of the VCO cycles per div_out period from N, sign kept, over every division after the first one that follows reset (14 to 23 divisions over the ramp). The script also prints the lowest and highest VCO frequency over single divisions, so the run shows that it reached the floor and the ceiling.
 
 The measurement scripts have tcltest cases in tests/cases/ with known answers, worst-case picks in both orders, and missing or garbled input.
+
+## Model against the transistor loop
+
+The model bench runs the lock deck at N = 49 and the model from the same vctrl at release, and judges both with scripts/lock.tcl. lock_error_pct is abs(model - loop) / loop in lock cycles. Lock cycles are a sharp figure: the last pulses shrink below the test's 1 ns in a slow tail, so a small difference in phase moves the cycle at which they pass. The model matches the loop's first divisions closely only when both start from the same state, and two things differed at first. The loop's bias was still starting at release (doc/design_notes.md, "The lock deck starts from an operating point that is not one"), and the loop locked about 10 mV higher on vctrl than the vco bench's curve gives for the same frequency. We did not find the cause of that offset: the VCO deck under the loop deck's simulator settings, and with lo_presc in place of its 15 fF load, moved the curve by under 2 mV. The model bench therefore places the model's curve at the loop's own lock point (vco_offset_v in the parameter file, printed as vco_offset_mv), while Kvco, the pump currents, the filter and the reset pulse are the blocks' own. With that, at tt, N = 49, the per-cycle frequency and the phase error of the model follow the loop's within about 0.3 MHz and 0.6 ns over the first 35 cycles, and the lock cycles differ by 2 (23 and 21).
+
+## Planted faults
+
+Each planted fault is a patch under tests/faults/ that signoff applies to a copy, after which the row named in its [[fault]] entry must fail.
+
+| Fault | Slip | Caught by | Figure under the fault |
+|---|---|---|---|
+| divider_pbit (lo_pll) | p[1] and p[2] swapped in rtl/lo_divider.sv | divider_bench | 29256 failures |
+| vco_low (lo_pll) | Mvi, the V-to-I's input device, drawn as nfet_01v8_lvt | vco_low at ff_hot | 444.6 MHz at 0.5 V against 400 (320.0 as drawn) |
+| replica_width (lo_cp) | the down reference units drawn 16 um wide in place of 20 | cp_mismatch | |
+| missing_via (lo_cp) | one via left out of the drawn core | lvs | |
+
+The architecture's own case for vco_low, the V-to-I with half its degeneration, is caught by no row: at 0.5 V the V-to-I is near its threshold, so f_low_mhz moves by at most 3.3 MHz, and the steeper curve only helps vco_high (scratch runs of the vco bench at the five corners, degeneration at L = 24.5 um). The LVT slip moves the curve's turn-on point instead. The model bench is too long to run as a fault, so its figures under the slip were read from its VCO deck alone (benches/model_vco.sp through `signoff sim`, on a patched copy, with the model bench's own lock-point arithmetic):
+
+| Corner | vctrl at 400 MHz (V) | Kvco at 400 MHz (MHz/V) | vctrl at 500 MHz (V) | Kvco at 500 MHz (MHz/V) |
+|---|---|---|---|---|
+| tt, as drawn | 0.6951 | 1115.3 | 0.7849 | 1091.9 |
+| tt, Mvi LVT | 0.5801 | 1146.6 | 0.6684 | 1113.9 |
+| ff_hot, as drawn | 0.5823 | 1071.4 | 0.6673 | 1224.3 |
+| ff_hot, Mvi LVT | 0.4584 | 1155.5 | 0.5422 | 1228.6 |
+
+The model's lock points move down by 115 to 125 mV and its Kvco at N = 40 rises by 3% at tt and 8% at ff_hot, so the slip reaches the model's tuning curve and its margins.
 
 ## Crossed corners
 
