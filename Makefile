@@ -27,13 +27,14 @@ crossed: all
 unit:
 	tclsh tests/all.tcl
 
-# every configuration in signoff/, whole. The power-up configuration holds the
-# two longest runs, so it starts first on two cores of its own and runs beside
-# the others, which share the rest; its output is kept in build/ and printed
-# whole once every run has ended.
+# every configuration in signoff/, whole. The power-up configuration holds two
+# long runs, so it starts first and runs beside the others; its output is kept
+# in build/ and printed whole once every run has ended. The others get every
+# core, because the power-up runs end about half way through and their cores
+# would then stand idle.
 FIRST := signoff/lo_pll_powerup.toml
 CONFIGS := $(filter-out %.limits.toml $(FIRST),$(wildcard signoff/*.toml))
-REST_CORES := $(shell n=$$(nproc); echo $$(( n > 3 ? n - 2 : 1 )))
+REST_CORES := $(shell nproc)
 signoff: all
 	@test -f $(FIRST) || { echo "no $(FIRST)"; exit 1; }
 	@status=0; \
