@@ -346,6 +346,12 @@ def rows_table(configs, run):
             values = [value for value in config["values"] if value["row"] == name]
             label = name if config["name"] == "lo_pll" else f"{name} ({config['name']})"
             verdict = config["verdicts"].get(name, "not in this run")
+            # A stretch row gates nothing, so the report lists it as a note
+            # and not as an item; its verdict is read from the figures here
+            if name not in config["verdicts"] and spec.get("stretch") and values:
+                inside = all(("min" not in spec or value["value"] >= spec["min"])
+                             and ("max" not in spec or value["value"] <= spec["max"]) for value in values)
+                verdict = "met (stretch)" if inside else "missed (stretch)"
             pending = {f"{config['name']}:spec:{name}", name}
             if pending & config["pending"]:
                 verdict += ", pending"
@@ -596,6 +602,7 @@ def datasheet_text(run, configs, written, missing, plots):
     pll = configs[0]
     parts = []
     parts.append("# gerfalcon-lo datasheet\n")
+    parts.append("<!-- Written by scripts/datasheet.py (make datasheet) from a sign-off run; edit the generator, not this file. -->\n")
     parts.append(
         "gerfalcon-lo is a hard integer-N charge-pump PLL macro on SKY130. It gives a receiver a quadrature "
         "local oscillator from 400 to 500 MHz in 10 MHz channels, locked to a 10 MHz reference, from -40 to "

@@ -16,38 +16,40 @@ doc/design.md describes each block and the loop, doc/design_review.rst the revie
 
 ## Results
 
-The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it simulates its extracted netlist (capacitance only, parallel units merged by Magic); those rows are marked "extracted". Every other block is simulated from its schematic with estimated wire loads. Every figure in the table below is from the CI run described under the table (`.ci/run` at commit 1b96756, 2026-12-20), which ran `signoff run` on signoff/lo_pll.toml, signoff/lo_pll_powerup.toml and signoff/lo_cp.toml, except where a note says otherwise. The loop figures are the lock bench's (every corner, N = 40 and 50, and tt at N = 45 for power); the divider logic runs in Icarus through d_cosim in every loop run. The loop decks now run at trtol 14 on the merged netlist, and the lock figures moved by at most one cycle from the previous CI's (doc/design_notes.md, "CI over its two hours").
+doc/datasheet.md gives every row of the specification with its least, typical and greatest figure over the corners, the limit and the source of each figure (model, schematic or extracted layout), with the main curves, all from the CI run below (`make datasheet` rebuilds it from a run). The table here is the short form, from the same run: `.ci/run` at commit 88a9184 (2026-12-21), which ran `signoff run` on signoff/lo_pll.toml, signoff/lo_pll_powerup.toml and signoff/lo_cp.toml. The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it simulates its extracted netlist (capacitance only, parallel units merged by Magic); those rows are marked "extracted". Every other block is simulated from its schematic with estimated wire loads. The divider logic runs in Icarus through d_cosim in every loop run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Lock from 0.8 V, N = 40 / 50 (cycles), extracted | at most 80 | 44 / 35 | 42 / 55 | 11 / 62 | 42 / 33 | 34 / 26 |
-| Ripple at lock, N = 40 / 50 (mV), extracted | at most 3 | 1.91 / 1.54 | 1.50 / 1.40 | 1.74 / 1.29 | 2.22 / 2.05 | 2.14 / 2.26 |
-| Reset pulse at lock, N = 40 / 50 (ps), extracted | 200 to 600 (budget) | 303 / 336 | 456 / 468 | 461 / 438 | 272 / 272 | 207 / 205 |
-| vctrl at release, lock bench (V) | 0.8 within 0.01 | 0.7932 | 0.7957 | 0.8010 | 0.7915 | 0.7902 |
+| Lock from 0.8 V, N = 40 / 50 (cycles), extracted | at most 80 | 45 / 31 | 40 / 56 | 11 / 62 | 43 / 34 | 35 / 29 |
+| Ripple at lock, N = 40 / 50 (mV), extracted | at most 3 | 1.90 / 1.68 | 1.53 / 1.39 | 2.06 / 1.31 | 2.02 / 2.08 | 2.19 / 2.12 |
 | Power at 450 MHz (mW), extracted | at most 10 | 4.30 | | | | |
-| Lock from 0 V after a 5 us reset, N = 50 (cycles, project row), extracted | at most 80 | 19 | 56 | 62 | 32 | not finished |
-| Preset level after 5 us of reset from 0 V (V, project row) | 0.7 to 0.95 | 0.821 | 0.788 | 0.809 | 0.781 | 0.821 |
-| vctrl moved by 100 ns of reset from 0.8 V (mV, project row) | within 10 | 1.27 | 0.60 | 1.02 | -0.69 | 1.43 |
-| Preset leakage into the filter, rst_n high, 0 V to vdd (nA, project row) | at most 100 | 0.29 | 6.95 | 0.25 | 7.02 | 0.31 |
+| Lock from 0 V after a 5 us reset, N = 50 (cycles, project row), extracted | at most 80 | 19 | 56 | 61 | 32 | 31 |
+| Model lock time against the transistor loop, N = 49 (%) | at most 25 | 12.5 | 1.69 | 1.61 | 2.86 | 6.67 |
+| Transistor loop and model, N = 49 (cycles) | | 24, 21 | 59, 60 | 62, 61 | 35, 36 | 30, 32 |
+| Reference spur, model with the loop's ripple (dBc, stretch) | at most -50 | -36.7 | -44.5 | -39.9 | -34.6 | -30.3 |
+| In-band phase noise at 100 kHz, estimate (dBc/Hz, stretch) | at most -90 | -75.4 | -74.3 | -74.5 | -76.2 | -76.7 |
+| Sampled loop at N = 40 / 50: phase margin (deg) | | 58.4 / 60.2 | 59.5 / 60.9 | 57.1 / 60.1 | 59.6 / 59.8 | 57.8 / 58.8 |
+| Sampled loop at N = 40 / 50: gain margin (dB) | | 17.3 / 19.4 | 21.8 / 27.6 | 18.8 / 21.5 | 17.0 / 17.8 | 14.2 / 15.4 |
 | Up/down mismatch, pump core alone (%), extracted | within 3 | -0.14 | -0.14 | -0.13 | -0.18 | -0.17 |
-| Up/down mismatch, in the pump bench (%), extracted | within 3 | -0.14 | -0.14 | -0.13 | -0.18 | -0.17 |
-| Up/down mismatch, 3 sigma of 30 samples (%), extracted | within 6 | -3.74 to 2.98 (see below) | | | | |
+| Up/down mismatch, 3 sigma of 30 samples (%), extracted | within 6 | -3.74 to 2.98 | | | | |
 | Buffer phase margin (deg), extracted | at least 60 | 83.5 | 84.9 | 83.5 | 83.5 | 81.7 |
 | VCO at vctrl = 0.5 V (MHz) | at most 400 | 246.9 | 232.2 | 235.7 | 320.0 | 271.3 |
 | VCO at vctrl = 1.1 V (MHz) | at least 500 | 776.6 | 566.3 | 660.0 | 874.1 | 991.6 |
 | I/Q error, 3 sigma of 30 samples (deg) | within 4 | -1.45 to 1.05 | | | | |
-| Bias start-up, worst of -40 and 125 C (ns) | at most 1000 | 532.6 | 639.5 | 639.5 | 446.0 | 446.0 |
-| VCO start-up, worst of -40 and 125 C (ns) | at most 1000 | 821.7 | 820.0 | 820.0 | 822.5 | 822.5 |
+| Bias and VCO start-up, worst of -40 and 125 C (ns) | at most 1000 | 532.6, 821.7 | 639.5, 820.0 | 639.5, 820.0 | 446.0, 822.5 | 446.0, 822.5 |
+| Preset level after 5 us from 0 V (V, project row) | 0.7 to 0.95 | 0.821 | 0.788 | 0.809 | 0.781 | 0.821 |
 | Divider miscount, vctrl ramped 0 V to vdd, N = 41 and 50 (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
-| VCO range over that ramp (MHz) | | 231 to 810 | 204 to 591 | 232 to 732 | 251 to 860 | 262 to 987 |
 | Divider logic bench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | | | |
-| Divider logic flow: setup slack at the slow Liberty, hold slack at the fast, violations | at least 0, at least 0, 0 | 0.154 ns, 0.119 ns, 0 | | | | |
-| Divider logic at half the VCO ceiling, worst setup slack (ns, project row) | at least 0 | -0.44 at ss_cold, not met (signoff/pending; -0.447 with the ceilings raised to the vco bench's, flow/run.sh after the CI run) | | | | |
+| Divider logic flow: setup slack (slow), hold slack (fast), violations | at least 0, at least 0, 0 | 0.154 ns, 0.119 ns, 0 | | | | |
+| Divider logic at half the VCO ceiling, worst setup slack (ns, project row) | at least 0 | -0.447 at ss_cold, not met (signoff/pending) | | | | |
 | lo_cp DRC errors (KLayout, Magic), LVS | 0, match | 0, 0, match | | | | |
+| Planted faults (vco_low, divider_pbit; replica_width, missing_via) | caught | all four caught | | | | |
 
-Mismatch runs are at tt only. The ss and ff start-up columns hold the same figures because the temperature sweep (`at = {temp = [-40, 125]}`) sets the temperature of both. The lock from 0 V is a project row (signoff/lo_pll_powerup.toml) that CI runs at ss_hot and ss_cold, where N = 50 locks highest above the preset level and settles slowest; their figures are from the CI run, and those at tt, ff_hot and ff_cold from `signoff sim signoff/lo_pll_powerup.toml lock_zero` at those corners, as `make lock-zero` runs it, on the circuits and settings of commit ce9c5a8 (the same as 1b96756 for the loop). The ff_cold run of that make target was started late in the session, ran beside CI, and had not reached its first lock check (cycle 15) when the session ended, so its figure is still to be taken. The divider logic figures are from its Icarus bench and the stock OpenROAD flow (flow/run.sh), which run once. The model and its rows are not built yet and stand in signoff/pending with everything else that is open. The sampled loop's margins at every corner are a hand calculation in doc/design.md, and doc/verification.md has the block benches at eight crossed corners (`make crossed`).
+Mismatch runs are at tt only. The ss and ff start-up columns hold the same figures because the temperature sweep (`at = {temp = [-40, 125]}`) sets the temperature of both. The lock deck now starts the bias near its level (doc/design_notes.md, "The lock deck starts from an operating point that is not one"), so vctrl at release is within 2.5 mV of 0.8 V at every corner (0.7975 to 0.8008 V), and the lock figures moved from the previous CI's by up to 4 cycles. The lock from 0 V is a project row (signoff/lo_pll_powerup.toml) that CI runs at ss_hot and ss_cold, where N = 50 locks highest above the preset level and settles slowest. Its figures at tt and ff_hot are from `signoff sim signoff/lo_pll_powerup.toml lock_zero` at those corners, as `make lock-zero` runs it, on the circuits and settings of commit ce9c5a8, and at ff_cold from the same command on the tree of commit aaaab34 (the same loop); these runs predate the bias start in the lock deck, which the lock_zero bench shares, and were not run again. The divider logic figures are from its Icarus bench and the stock OpenROAD flow (flow/run.sh), which run once.
 
-The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) at commit 1b96756 took 4417 s (74 minutes) of wall time and 474 core-minutes of CPU (user and system time of every process it ran) on this 8-core machine; for its last 30 minutes one lock_zero run outside CI shared the machine. It ended SIGNOFF PASS for lo_cp and lo_pll_powerup and SIGNOFF FAIL for lo_pll, on one row outside signoff/pending: cp_mismatch_mc read -8.37 to 6.60% against 6%. Magic's merged devices carry their count as M, while the kit's models take the area for mismatch from mult, so each merged group drew one unit's mismatch for all its units. The next commit gives every merged device mult as well. On that commit, `signoff run signoff/lo_cp.toml` passed (DRC, LVS, extraction, cp_mismatch, both faults) and the row itself, run alone on a clean clone of commit dad8d29 (`signoff run signoff/lo_pll.toml --only =spec --items=cp_mismatch_mc`), passed with a 3-sigma range of -3.74 to 2.98%, the figure in the table (the same as `signoff sim signoff/lo_pll.toml cp --corner tt --samples 30`). mult enters only the mismatch terms, which are off at the corners, so no other figure of the run can move; the whole of CI was not run again on it, since the session ended first. The loop runs are most of the time: a lock run took 9 to 46 minutes (18 at tt, N = 45; 44 and 46 at ff_cold, where a simulated microsecond costs about twice what it costs at the other corners), 265 minutes for all eleven, and the two lock_zero runs 40 and 46, on two cores of their own. The ten divchain runs took 4 to 14 minutes each, the flow about 2.5. Against the previous CI (107 minutes, 733 core-minutes), the merged netlist of the drawn core (48 transistors in place of 163) and trtol 14 cut the loop runs: tt, N = 50, took 1071 s against 2715 s, ss_cold, N = 50, 1740 s against 4377 s, and ff_cold, N = 40, 2661 s against 3721 s; the old runs had ten runs sharing the eight cores, the new ones eight. This still misses the 60 minutes and 300 core-minutes aimed for. A 2-core machine would need about four hours.
+The model rows come from the model bench (scripts/model_bench.sh), which simulates the blocks at each corner, runs the transistor loop at N = 49 and then the SystemVerilog model (model/) from the loop's own start, and judges both with the lock bench's detector (doc/design.md, "PLL model"). The reference spur and the in-band phase noise are stretch rows, printed and unmet; they stand in signoff/pending with their figures. The phase noise is an estimate from .noise, since ngspice has no periodic noise analysis. doc/verification.md has the block benches at eight crossed corners (`make crossed`) and the planted faults.
+
+The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) at commit 88a9184 took 7653 s (128 minutes) of wall time and 692 core-minutes of CPU (user and system time of every process it ran) on this 8-core machine, with nothing else running. It ended SIGNOFF PASS for lo_cp and lo_pll_powerup and SIGNOFF OPEN for lo_pll, whose only failing row, flow_half_ceiling, stands in signoff/pending. The loop runs are most of it: the eleven lock runs took 299 minutes (9 to 54 each; 51 and 54 at ff_cold), the model bench's five loop runs 139 (16 at tt to 48 at ff_cold) and the two lock_zero runs 94. At ff_cold each timepoint takes about three times the Newton iterations of the other corners (doc/design_notes.md). That run missed the two hours because of how it was scheduled: lo_pll ran on six cores while the two lock_zero runs held the other two for their 51 minutes, after which those two stood idle, and the model bench's ff_cold run, 48 minutes, started only at the 79th minute. The Makefile now gives lo_pll every core beside the power-up runs, and the model bench is listed first in signoff/lo_pll.toml so that its runs start with the lock runs. Those two changes move no figure, and the whole of CI was not run again with them: 692 core-minutes on eight cores come to about 87 minutes at best. This misses the 60 minutes and 300 core-minutes aimed for, and a 2-core machine would need over five hours.
 
 ## Use
 
@@ -57,6 +59,7 @@ The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) 
     make test      # tcltest cases, then signoff run on every configuration in signoff/
                    # (lo_pll_powerup first, on two cores of its own, beside the others)
     make crossed   # block benches at eight crossed corners, outside CI (doc/verification.md)
+    make datasheet # doc/datasheet.md and its plots from the last whole run in build/signoff
 
 `make` netlists the xschem leaves into build/, draws the pump core with Magic and compiles the divider logic for ngspice's d_cosim. The project needs the SKY130 PDK (sky130A under $PDK_ROOT), xschem, Magic, ngspice 45 with d_cosim, Icarus Verilog, tclsh and the `signoff` command. `signoff` is the project's sign-off: each configuration's run in `make test` ends with its verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row and every part not built yet.
 
@@ -68,8 +71,9 @@ The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) 
 | layout/ | Magic Tcl of the drawn pump core and of its extraction, and the script that renders its picture |
 | spice/ | hand-written top level (lo_pll.spice), the d_cosim wrapper of the divider logic, the wire loads between the blocks, and the bias, loads, program pins and ring wires that the benches share |
 | rtl/ | divider logic and its d_cosim wrapper, SystemVerilog |
+| model/ | real-number SystemVerilog model of the macro, its testbench and an example parameter file |
 | benches/ | ngspice decks, one a bench |
-| scripts/ | Tcl measurements that the benches run after ngspice |
+| scripts/ | Tcl measurements that the benches run after ngspice, the model bench and its loop arithmetic, and the datasheet generator |
 | tests/cases/ | tcltest cases of those measurements |
 | tests/faults/ | planted faults, one patch each |
 | signoff/ | sign-off configurations (lo_pll, lo_pll_powerup, lo_cp), the locked limits, the pending list, and the crossed-corner configuration below crossed/ |

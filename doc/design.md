@@ -99,7 +99,17 @@ The same arithmetic over every corner and N gives:
 | ff_hot | 40 / 50 | 0.96 / 1.20 | 562 / 562 | 0.91 / 0.91 | 51.9 / 51.9 | 15.5 / 15.5 |
 | ff_cold | 40 / 50 | 1.34 / 1.64 | 758 / 744 | 1.07 / 1.06 | 48.6 / 48.9 | 12.7 / 12.8 |
 
-Every case keeps at least 45 degrees and 12 dB. The delay costs about half as much phase as the C2 pole, so the margin is set by the ratio of the bandwidth to the 10 MHz reference and by C1 / C2. This is a linear estimate. The model bench is to print the same margins from its own sampled model.
+Every case keeps at least 45 degrees and 12 dB. The delay costs about half as much phase as the C2 pole, so the margin is set by the ratio of the bandwidth to the 10 MHz reference and by C1 / C2. This is a linear estimate. The model bench prints the margins of the impulse-sampled loop, with Icp and Kvco at each lock point and the filter fitted to its own AC run at each corner (CI run at commit 88a9184):
+
+| Corner | N | Kvco at lock (GHz/V) | fc (kHz) | Phase margin (deg) | Gain margin (dB) |
+|---|---|---|---|---|---|
+| tt | 40 / 50 | 1.12 / 1.09 | 732 / 586 | 58.4 / 60.2 | 17.3 / 19.4 |
+| ss_hot | 40 / 50 | 0.71 / 0.45 | 549 / 299 | 59.5 / 60.9 | 21.8 / 27.6 |
+| ss_cold | 40 / 50 | 1.02 / 0.93 | 708 / 536 | 57.1 / 60.1 | 18.8 / 21.5 |
+| ff_hot | 40 / 50 | 1.07 / 1.22 | 669 / 616 | 59.6 / 59.8 | 17.0 / 17.8 |
+| ff_cold | 40 / 50 | 1.53 / 1.67 | 868 / 767 | 57.8 / 58.8 | 14.2 / 15.4 |
+
+The sampled loop keeps 5 to 11 degrees more than the hand calculation. In the impulse-sampled form the two integrators pick up no phase from the sampling, and the loss against the continuous loop is about 2 degrees at fc, where the hand calculation charged half a period of delay (360 fc T / 2, 5 to 16 degrees at these crossovers), so the first table is the pessimistic one. The worst case is ff_cold, N = 40, with 57.8 degrees and 14.2 dB.
 
 Two smaller filters were tried first and dropped (doc/attempts/). C1 500 pF with C2 40 pF and R1 1.8 kOhm, the filter of the first landing, gave zeta 0.76 at ff_hot, where the phase error overshot after acquisition and the ripple over the first locked cycles read 5.04 mV at N = 50. Raising R1 to 2.0 kOhm with C2 at 45 pF mended ff_hot but cost phase margin (40 degrees at ss_cold, N = 40), and at ss_hot, N = 50, the loop then met the lock test while vctrl was still settling, so its ripple read 4.44 mV. The larger C1 slows every lock, which matters most for the lock from 0 V (doc/design_notes.md).
 

@@ -50,7 +50,7 @@ Both came from the prescaler ("Prescaler toggled on every clock near the VCO flo
 
 **Loop run far over its CPU budget.** The first whole-loop run at tt advanced about 0.3 to 0.4 s per ns of simulated time, so 100 reference cycles would have taken about an hour. ngspice sets trtol to 1 for the whole circuit once it holds XSPICE devices, and a 20 ps print step bounded every step. With `set xtrtol=7`, a 50 ps step bound, device bypass and KLU, the run is about three times faster and follows the same acquisition (in scratch runs of the first 220 ns after release at tt, with the first filter, dn pulses stayed within 0.6 ns and vctrl within 1.2 mV of a run with the defaults). reltol = 3e-3 was tried first and dropped, since it moved the acquisition within 200 ns. The bench also stops itself: it runs in steps of five reference cycles, runs the lock detector after each, and ends once ten locked cycles are in. A run that locks now takes about 8 minutes with eight runs sharing eight cores; one that never locks goes to 100 cycles and takes about 20.
 
-**Where a loop run's time goes.** The lock deck writes ngspice's rusage to rusage.txt. For the run at tt, N = 50, with the extracted core (`signoff sim signoff/lo_pll.toml lock`, first run with the extracted core, 23 cycles to lock), 732 s of analysis split into 452 s of device load (62%), 124 s of matrix factoring, 36 s of solving and 27 s of truncation-error control. The circuit has 2243 equations, most of them nodes of the extracted core. Of 218,719 timepoints, 69,487 (32%) were rejected, and each accepted one took 6.3 Newton iterations. The locking runs took 590 to 1470 s of CPU each, the longest at ss_hot, N = 50, which locks last (53 cycles). No setting beyond those proven on the prescaler was tried, so the time was brought down only by making every corner lock: no run goes on to the 100-cycle ceiling any more.
+**Where a loop run's time goes.** The lock deck writes ngspice's rusage to rusage.txt. For the run at tt, N = 50, with the extracted core (`signoff sim signoff/lo_pll.toml lock`, first run with the extracted core, 23 cycles to lock), 732 s of analysis split into 452 s of device load (62%), 124 s of matrix factoring, 36 s of solving and 27 s of truncation-error control. The circuit has 2243 equations, most of them nodes of the extracted core. Of 218,719 timepoints, 69,487 (32%) were rejected, and each accepted one took 6.3 Newton iterations. The locking runs took 590 to 1470 s of CPU each, the longest at ss_hot, N = 50, which locks last (53 cycles). No setting beyond those proven on the prescaler was tried, so the time was brought down only by making every corner lock: no run goes on to the 100-cycle ceiling any more. ff_cold costs about twice what the other corners cost for each simulated microsecond, and the reason is Newton iterations, not timepoints: in the scratch runs of the lock deck at N = 49 with the bias started by .ic, ff_cold took 14.5 iterations a timepoint (3.23 million over 223,525 timepoints, 2533 s of analysis to lock at cycle 30), against 5.0 at tt and 4.8 at ff_hot. Which part of the circuit converges slowly at -40 C and 1.98 V was not found.
 
 **CI over its two hours (mended).** The landing of the lo_preset change did not finish CI within its 120 minutes: on 8 cores here the same CI had taken 107 minutes and 733 core-minutes, and the two lock_zero runs alone took 92 and 97 CPU-minutes. Scratch runs of the first 400 ns of the lock deck at tt, N = 50 (four runs sharing the machine) showed where the time went. Every sky130 transistor brings about five equations of its own, and its load and factoring cost scale with that, idle or not: a second, idle copy of lo_pfd (104 transistors) added 568 equations and made the run 67% slower. The extracted pump core held 163 transistors, one for each unit and dummy of its common-centroid arrays. layout/lo_cp_extract.tcl now writes the netlist that every bench simulates, with Magic merging units that share all four nets and their size (48 transistors, 1722 equations for the whole loop in place of 2297); the 400 ns ran in 88 s against 119 s, with vctrl within 0.74 mV and the PFD edges within 35 ps of the unmerged run. signoff still extracts the drawn cell itself and matches both. The second step was trtol. With 14 in place of 7 the same 400 ns took 47 s, since a third fewer timepoints are taken. Whole lock runs with the merged core (scratch runs, `signoff sim signoff/lo_pll.toml lock`) agree with the CI run within a cycle: tt, N = 50, 35 cycles, 1.61 mV, 336 ps at trtol 14 and 35 cycles, 1.62 mV, 327 ps at 7, against 34, 1.72 mV, 327 ps in CI; ss_cold 63 cycles and 1.32 mV against 62 and 1.43; ff_hot 34 and 1.81 mV against 33 and 1.89. The run at ss_cold took 1293 s of analysis against 4273 s in CI. The ring's frequency moves with trtol: against trtol 1, the divchain deck's VCO over its ramp (N = 41, 100 ns windows, every corner) reads from 1.06% slow to 0.27% fast at 14, and from 1.16% slow to 0.08% fast at 7 (doc/verification.md). The loop corrects that by about 2 mV of vctrl, and the lock test reads the frequency the loop reached, so the rows see no difference. The divchain deck at trtol 14 counted right at every corner for N = 41 and 50, and its post script was mended on the way: a div_out edge after the last VCO crossing of a run (ff_cold, N = 50) had stopped it with an error, though it only ends a division that the run cut short.
 
@@ -62,7 +62,7 @@ Both came from the prescaler ("Prescaler toggled on every clock near the VCO flo
 
 The same state also cost the loop its first correction. Comparing the model with a scratch run of the lock bench at tt, N = 50, made before this change, showed that the loop's first dn pulse after release (29 ns, from 122.7 ns) moved vctrl by under 2 mV, where the model's moved it by 69 mV: the bias, started from 11 mV, was still coming up, so the pump had little current in the first division. The lock deck now starts ibias at 0.87 V and the sources of lo_bias's cascodes at 0.17 V by .ic. These are held only while ngspice finds the operating point, which then solves the rest of the circuit around a running bias. In scratch runs of the first 300 ns at ss_cold and ff_hot, ibias settled to 0.891 and 0.860 V, the pump's reference node was within 0.5% of its final value at release, and the floor current's node within 0.1%; in the lock run at tt, N = 49, vctrl now follows the model through the first divisions (0.7298 against 0.7298 V at 150 ns, 0.7170 against 0.7182 V at 250 ns). vctrl at release reads 0.7984 V at tt, 0.7993 at ss_hot and 0.8009 at ff_hot (N = 49), against -6.8, -4.3 and -8.1 mV from 0.8 V before.
 
-**The model locked in half the loop's time (mended).** The first model runs, with the tt figures of the block decks, locked at N = 50 in 19 cycles where a scratch run of the lock bench at tt took 35. Compared cycle by cycle, the two differed from the first division on: the loop's first dn pulse hardly moved vctrl, since its bias was still starting (previous note), and the loop's VCO needed about 10 mV more vctrl than the vco bench's curve for the same frequency, so the model started further from its lock point and settled without the loop's overshoot. With the bias started in the lock deck and the model's curve placed at the loop's lock point (vco_offset_v), the model's phase error and frequency follow the loop's over the whole acquisition, and at N = 49 the lock cycles differ by 0 to 2 (model bench at tt, ss_hot, ss_cold and ff_hot, scratch runs). The offset is 6 to 19 mV over the corners. Running the VCO deck under the loop deck's simulator settings, and with lo_presc as the buffer's load, moved the curve by under 2 mV, so its cause is still open (doc/verification.md).
+**The model locked in half the loop's time (mended).** The first model runs, with the tt figures of the block decks, locked at N = 50 in 19 cycles where a scratch run of the lock bench at tt took 35. Compared cycle by cycle, the two differed from the first division on: the loop's first dn pulse hardly moved vctrl, since its bias was still starting (previous note), and the loop's VCO needed about 10 mV more vctrl than the vco bench's curve for the same frequency, so the model started further from its lock point and settled without the loop's overshoot. With the bias started in the lock deck and the model's curve placed at the loop's lock point (vco_offset_v), the model's phase error and frequency follow the loop's over the whole acquisition, and at N = 49 the lock cycles differ by 1 to 3 at the five corners (CI run at commit 88a9184; 0 to 2 in scratch runs). The offset is 6 to 19 mV over the corners. Running the VCO deck under the loop deck's simulator settings, and with lo_presc as the buffer's load, moved the curve by under 2 mV, so its cause is still open (doc/verification.md).
 
 **Simulator settings tried against CI's cost.** Each was a scratch run of the lock bench at tt, N = 50, on a copy of the tree with the extracted core, four runs sharing the machine (`signoff sim signoff/lo_pll.toml lock --corner tt --at n=50`). With the deck's settings the run locked at cycle 25 (ripple 1.67 mV, reset pulse 327 ps, 4.62 mW) after 1722 s of analysis. A 100 ps step bound gave the same figures and time, so the 50 ps bound does not set the step. A 200 ps bound ran slower and was stopped. Gear integration ran slower than the trapezoidal rule and was stopped. reltol = 2e-3 cut the CPU for each simulated microsecond by 31% (1055 s to lock at cycle 20), but it left the locked vctrl 3 mV lower, that is, the ring's simulated frequency about 0.7% higher, and the acquisition differed from the second cycle on, while reltol = 5e-4 stayed within 0.7 mV of the deck's run over the 35 cycles it ran before the bench's time-out, 45 minutes then, stopped it, and had not locked by then (lock_cycles at least 26). A setting that moves the VCO by more than the lock test's 0.1% and the lock cycle by 5 is not one to judge the lock rows by, so reltol stays at its default. The same runs show that lock_cycles itself moves with reltol (20, 25 and at least 26 at 2e-3, 1e-3 and 5e-4): the last pulses shrink below 1 ns in a slow tail, where a small error in the phase moves the cycle at which they pass the test. The deck's figures may therefore read a few cycles early, which the margin of the lock rows (at most 62 of 80 cycles) covers; a run at 5e-4 to lock takes about twice the CPU and was not made. The divchain deck under reltol = 2e-3 counted right at every corner for N = 41 and 50, which would not have been enough on its own.
 

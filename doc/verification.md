@@ -52,18 +52,20 @@ The measurement scripts have tcltest cases in tests/cases/ with known answers, w
 
 ## Model against the transistor loop
 
-The model bench runs the lock deck at N = 49 and the model from the same vctrl at release, and judges both with scripts/lock.tcl. lock_error_pct is abs(model - loop) / loop in lock cycles. Lock cycles are a sharp figure: the last pulses shrink below the test's 1 ns in a slow tail, so a small difference in phase moves the cycle at which they pass. The model matches the loop's first divisions closely only when both start from the same state, and two things differed at first. The loop's bias was still starting at release (doc/design_notes.md, "The lock deck starts from an operating point that is not one"), and the loop locked about 10 mV higher on vctrl than the vco bench's curve gives for the same frequency. We did not find the cause of that offset: the VCO deck under the loop deck's simulator settings, and with lo_presc in place of its 15 fF load, moved the curve by under 2 mV. The model bench therefore places the model's curve at the loop's own lock point (vco_offset_v in the parameter file, printed as vco_offset_mv), while Kvco, the pump currents, the filter and the reset pulse are the blocks' own. With that, at tt, N = 49, the per-cycle frequency and the phase error of the model follow the loop's within about 0.3 MHz and 0.6 ns over the first 35 cycles, and the lock cycles differ by 2 (23 and 21).
+The model bench runs the lock deck at N = 49 and the model from the same vctrl at release, and judges both with scripts/lock.tcl. lock_error_pct is abs(model - loop) / loop in lock cycles. Lock cycles are a sharp figure: the last pulses shrink below the test's 1 ns in a slow tail, so a small difference in phase moves the cycle at which they pass. The model matches the loop's first divisions closely only when both start from the same state, and two things differed at first. The loop's bias was still starting at release (doc/design_notes.md, "The lock deck starts from an operating point that is not one"), and the loop locked about 10 mV higher on vctrl than the vco bench's curve gives for the same frequency. We did not find the cause of that offset: the VCO deck under the loop deck's simulator settings, and with lo_presc in place of its 15 fF load, moved the curve by under 2 mV. The model bench therefore places the model's curve at the loop's own lock point (vco_offset_v in the parameter file, printed as vco_offset_mv), while Kvco, the pump currents, the filter and the reset pulse are the blocks' own. With that, at tt, N = 49, the per-cycle frequency and the phase error of the model follow the loop's within about 0.3 MHz and 0.6 ns over the first 35 cycles, and the lock cycles differ by 2 (23 and 21; 24 and 21 in the CI run at commit 88a9184, where the five corners differ by 1 to 3 cycles, 1.6 to 12.5%).
+
+The noise deck runs without KLU, which breaks .noise in ngspice. It also writes the real part of the filter's impedance from an AC run (filter_rez.txt), and the kit's res_high_po makes its thermal noise there: the .noise density at vctrl equals 4 k T Re(Z) within 1e-5 at 10 kHz, 100 kHz and 1 MHz at tt, ss_cold and ff_hot (scratch runs of the deck through `signoff sim`). The VCO part holds the V-to-I, its ceiling and floor paths, lo_bias, the mirrors to the stage currents and one stage's top and bottom devices, with the ring held in one static state; the ring transistors' own jitter is left out.
 
 ## Planted faults
 
-Each planted fault is a patch under tests/faults/ that signoff applies to a copy, after which the row named in its [[fault]] entry must fail.
+Each planted fault is a patch under tests/faults/ that signoff applies to a copy, after which the row named in its [[fault]] entry must fail. The figures are from the CI run at commit 88a9184, where all four were caught.
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
 | divider_pbit (lo_pll) | p[1] and p[2] swapped in rtl/lo_divider.sv | divider_bench | 29256 failures |
 | vco_low (lo_pll) | Mvi, the V-to-I's input device, drawn as nfet_01v8_lvt | vco_low at ff_hot | 444.6 MHz at 0.5 V against 400 (320.0 as drawn) |
-| replica_width (lo_cp) | the down reference units drawn 16 um wide in place of 20 | cp_mismatch | |
-| missing_via (lo_cp) | one via left out of the drawn core | lvs | |
+| replica_width (lo_cp) | the down reference units drawn 16 um wide in place of 20 | cp_mismatch | -22.1 to -22.4% at every corner, against 3 |
+| missing_via (lo_cp) | one via left out of the drawn core | lvs | 37 nets in the layout against 36, dum's MIM top plate cut off |
 
 The architecture's own case for vco_low, the V-to-I with half its degeneration, is caught by no row: at 0.5 V the V-to-I is near its threshold, so f_low_mhz moves by at most 3.3 MHz, and the steeper curve only helps vco_high (scratch runs of the vco bench at the five corners, degeneration at L = 24.5 um). The LVT slip moves the curve's turn-on point instead. The model bench is too long to run as a fault, so its figures under the slip were read from its VCO deck alone (benches/model_vco.sp through `signoff sim`, on a patched copy, with the model bench's own lock-point arithmetic):
 
