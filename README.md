@@ -57,7 +57,7 @@ The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) 
     make lock-zero # lock from 0 V after a 5 us reset, N = 50, every corner (lo_preset charging the filter)
     make layout    # the drawn pump core, build/lo_cp.gds, and its netlist with parallel units merged
     make test      # tcltest cases, then signoff run on every configuration in signoff/
-                   # (lo_pll_powerup first, on two cores of its own, beside the others)
+                   # (lo_pll_powerup first, on two cores, beside the others on every core)
     make crossed   # block benches at eight crossed corners, outside CI (doc/verification.md)
     make datasheet # doc/datasheet.md and its plots from the last whole run in build/signoff
 
