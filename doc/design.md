@@ -171,7 +171,7 @@ The model reads its corner's figures from a text file (`+params=FILE`), one reco
 |---|---|---|
 | corner | name, process, vdd (V), temperature (C) | where the figures were simulated |
 | source | cell, schematic or extracted, file | the netlist that each block's figures came from |
-| param | name, value in SI units | vdd_v, fref_hz, r1_ohm, c1_f, c2_f, reset_s, mismatch_sigma_pct, divider_delay_s |
+| param | name, value in SI units | vdd_v, fref_hz, r1_ohm, c1_f, c2_f, reset_s, mismatch_sigma_pct, divider_delay_s, vco_offset_v (the tuning curve moved along vctrl) |
 | pump | vout (V), Iup (A), Idn (A) | pump currents against output voltage, vout increasing |
 | vco | vctrl (V), f (Hz) | tuning curve, vctrl increasing |
 
@@ -189,10 +189,10 @@ The model bench (scripts/model_bench.sh, a command bench of signoff/lo_pll.toml)
 | mismatch | benches/cp.sp with the kit's mismatch on, seeds 1 to 8 | mismatch_sigma_pct |
 | filter | benches/model_filter.sp, AC of lo_lpf | R1, C1, C2, fitted to the impedance |
 | PFD | benches/model_pfd.sp, lo_pfd driving the extracted pump | the reset pulse (up and dn both high with ref and fb rising together) |
-| VCO | benches/vco.sp | f(vctrl) from 0 V to vdd |
+| VCO | benches/model_vco.sp, lo_vco with lo_bias and lo_lobuf under the loop deck's simulator settings | f(vctrl) from 0 V to vdd in 0.05 V steps |
 | noise | benches/model_noise.sp, without KLU | current noise of the pump with both sources in out, voltage noise of the filter and of the VCO's bias path referred to vctrl |
 | loop | benches/lock.sp at N = 49 | the transistor loop's lock cycles and its locked vctrl |
 
-N = 49 makes the prescaler divide by 3 once in every division. The model then runs from the loop's own vctrl at release, and lock_error_pct is the difference of the two lock times, in cycles from the same detector, over the transistor loop's. The reference spur is the model's VCO fed with the transistor loop's ripple: the component of vctrl at 10 MHz over its ten locked cycles, after the drift is taken out, times Kvco at the lock point gives the FM index beta, and the spur is beta / 2. The phase noise at 100 kHz adds the pump's noise (its current noise density times the reset pulse over the reference period, referred to the input by 2 pi / Icp and multiplied by N), the filter's and the VCO's (both at vctrl, times Kvco / fm), each shaped by the continuous loop at 100 kHz (scripts/loop.tcl). ngspice has no periodic noise analysis, so this is an estimate. It leaves out the ring transistors' own jitter and the reference's noise.
+N = 49 makes the prescaler divide by 3 once in every division. The model's tuning curve is moved along vctrl to the loop's own lock point (vco_offset_v, doc/verification.md), and the model then runs from the loop's own vctrl at release, and lock_error_pct is the difference of the two lock times, in cycles from the same detector, over the transistor loop's. The reference spur is the model's VCO fed with the transistor loop's ripple: the component of vctrl at 10 MHz over its ten locked cycles, after the drift is taken out, times Kvco at the lock point gives the FM index beta, and the spur is beta / 2. The phase noise at 100 kHz adds the pump's noise (its current noise density times the reset pulse over the reference period, referred to the input by 2 pi / Icp and multiplied by N), the filter's and the VCO's (both at vctrl, times Kvco / fm), each shaped by the continuous loop at 100 kHz (scripts/loop.tcl). ngspice has no periodic noise analysis, so this is an estimate. It leaves out the ring transistors' own jitter and the reference's noise.
 
 The sampled loop's margins at N = 40 and 50 use Icp and Kvco at each lock point and the fitted filter. The pump delivers a short charge once a reference period, so the sampled open-loop gain is the sum of the continuous gain over all images of the reference, L(f) = sum over k of Lc(f + k fref), which scripts/loop.tcl evaluates in closed form. fc is where abs(L) falls through 1, the phase margin is 180 degrees plus its phase there, and the gain margin is read at fref / 2, where L is real and negative.
