@@ -49,7 +49,7 @@ Mismatch runs are at tt only. The ss and ff start-up columns hold the same figur
 
 The model rows come from the model bench (scripts/model_bench.sh), which simulates the blocks at each corner, runs the transistor loop at N = 49 and then the SystemVerilog model (model/) from the loop's own start, and judges both with the lock bench's detector (doc/design.md, "PLL model"). The reference spur and the in-band phase noise are stretch rows, printed and unmet; they stand in signoff/pending with their figures. The phase noise is an estimate from .noise, since ngspice has no periodic noise analysis. doc/verification.md has the block benches at eight crossed corners (`make crossed`) and the planted faults.
 
-The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) at commit 88a9184 took 7653 s (128 minutes) of wall time and 692 core-minutes of CPU (user and system time of every process it ran) on this 8-core machine, with nothing else running. It ended SIGNOFF PASS for lo_cp and lo_pll_powerup and SIGNOFF OPEN for lo_pll, whose only failing row, flow_half_ceiling, stands in signoff/pending. The loop runs are most of it: the eleven lock runs took 299 minutes (9 to 54 each; 51 and 54 at ff_cold), the model bench's five loop runs 139 (16 at tt to 48 at ff_cold) and the two lock_zero runs 94. At ff_cold each timepoint takes about three times the Newton iterations of the other corners (doc/design_notes.md). That run missed the two hours because of how it was scheduled: lo_pll ran on six cores while the two lock_zero runs held the other two for their 51 minutes, after which those two stood idle, and the model bench's ff_cold run, 48 minutes, started only at the 79th minute. The Makefile now gives lo_pll every core beside the power-up runs, and the model bench is listed first in signoff/lo_pll.toml so that its runs start with the lock runs. Those two changes move no figure, and the whole of CI was not run again with them: 692 core-minutes on eight cores come to about 87 minutes at best. This misses the 60 minutes and 300 core-minutes aimed for, and a 2-core machine would need over five hours.
+The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) at commit 88a9184 took 7653 s (128 minutes) of wall time and 692 core-minutes of CPU (user and system time of every process it ran) on this 8-core machine, with nothing else running. It ended SIGNOFF PASS for lo_cp and lo_pll_powerup and SIGNOFF OPEN for lo_pll, whose only failing row, flow_half_ceiling, stands in signoff/pending. The loop runs are most of it: the eleven lock runs took 299 minutes (9 to 54 each; 51 and 54 at ff_cold), the model bench's five loop runs 139 (16 at tt to 48 at ff_cold) and the two lock_zero runs 94. At ff_cold each timepoint takes about three times the Newton iterations of the other corners (doc/design_notes.md). That run missed the two hours because of how it was scheduled: lo_pll ran on six cores while the two lock_zero runs held the other two for their 51 minutes, after which those two stood idle, and the model bench's ff_cold run, 48 minutes, started only at the 79th minute. The Makefile now gives lo_pll every core beside the power-up runs, which moves no figure; the whole of CI was not run again with it to its end. signoff starts the runs in the order of the rows, so the model bench's runs still start after the lock runs (seen in a later CI run, which ran ten loop runs at once from the start). 692 core-minutes on eight cores come to about 87 minutes at best. This misses the 60 minutes and 300 core-minutes aimed for, and a 2-core machine would need over five hours.
 
 ## Use
 
