@@ -27,21 +27,23 @@ crossed: all
 unit:
 	tclsh tests/all.tcl
 
-# every configuration in signoff/, whole. The power-up configuration holds two
-# long runs, so it starts first and runs beside the others; its output is kept
-# in build/ and printed whole once every run has ended. The others get every
-# core, because the power-up runs end about half way through and their cores
-# would then stand idle.
-FIRST := signoff/lo_pll_powerup.toml
-CONFIGS := $(filter-out %.limits.toml $(FIRST),$(wildcard signoff/*.toml))
-REST_CORES := $(shell nproc)
+# every configuration in signoff/, whole. lo_pll takes every core. The
+# power-up runs are the longest of CI, so they start at once beside it on two
+# cores of their own, and lo_cp follows them there; their output is kept in
+# build/ and printed whole once every run has ended.
+MAIN := signoff/lo_pll.toml
+SIDE := signoff/lo_pll_powerup.toml signoff/lo_cp.toml
+OTHERS := $(filter-out %.limits.toml $(MAIN) $(SIDE),$(wildcard signoff/*.toml))
+CORES := $(shell nproc)
 signoff: all
-	@test -f $(FIRST) || { echo "no $(FIRST)"; exit 1; }
+	@for config in $(MAIN) $(SIDE); do test -f $$config || { echo "no $$config"; exit 1; }; done
+	@test -z "$(OTHERS)" || { echo "configurations not scheduled: $(OTHERS)"; exit 1; }
 	@status=0; \
-	signoff run -j 2 $(FIRST) > $(BUILD)/signoff_first.log 2>&1 & first=$$!; \
-	for config in $(CONFIGS); do signoff run -j $(REST_CORES) $$config || status=1; done; \
-	wait $$first || status=1; \
-	cat $(BUILD)/signoff_first.log; \
+	( side=0; for config in $(SIDE); do signoff run -j 2 $$config || side=1; done; exit $$side ) \
+	  > $(BUILD)/signoff_side.log 2>&1 & side=$$!; \
+	signoff run -j $(CORES) $(MAIN) || status=1; \
+	wait $$side || status=1; \
+	cat $(BUILD)/signoff_side.log; \
 	exit $$status
 
 test: unit signoff
