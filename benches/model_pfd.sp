@@ -21,7 +21,7 @@ rfb fbsrc fb 50
 xpfd vdd 0 rst_n ref fb up upb dn dnb lo_pfd
 
 .control
-tran 1p 30n
+tran 5p 30n
 meas tran up_rise when v(up)={vdd/2} rise=1
 meas tran up_fall when v(up)={vdd/2} fall=1
 meas tran dn_rise when v(dn)={vdd/2} rise=1

@@ -43,7 +43,7 @@ module lo_pll_model_tb;
     string wave_path;
     int    n = 45;
     real   vstart = 0.8;
-    real   tstop = 10.15e-6;
+    real   tstop = 9.15e-6;
     real   filter_pulse = 0.0;
 
     // waveform table

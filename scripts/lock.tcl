@@ -184,13 +184,21 @@ proc lock::judge {columns n vdd release {fref 10e6}} {
 }
 
 # Flag for the bench's own stopping rule: an ASCII raw file with one vector,
-# locked, which the deck loads to decide whether to run on
-proc lock::flag {arguments} {
+# locked, which the deck loads to decide whether to run on. The waveform may
+# be the tail of the run since its last check. Its first reference cycle can
+# be cut short, so only cycles that start after its first sample count.
+proc lock::flag {arguments {fref 10e6}} {
     if {[llength $arguments] != 5} {
         error "usage: lock.tcl check waveform n vdd release flagfile"
     }
     lassign $arguments path n vdd release flagFile
-    set result [lock::judge [wave::load $path] $n $vdd $release]
+    if {![string is double -strict $release]} {
+        error "lock: '$release' is not a number"
+    }
+    set columns [wave::load $path]
+    set start [lindex [wave::column $columns time] 0]
+    set from [expr {max($release, $start + 0.5 / $fref)}]
+    set result [lock::judge $columns $n $vdd $from $fref]
     set channel [open $flagFile w]
     puts $channel "Title: lock check"
     puts $channel "Date: none"

@@ -11,9 +11,12 @@ namespace eval model {
     variable fref 10e6
     variable release 100e-9
     variable noiseOffset 100e3
-    # the lock bench's own length: release plus 100.5 reference periods
-    variable tstop 10.15e-6
+    # the lock deck's own length: release plus 90.5 reference periods
+    variable tstop 9.15e-6
     variable marginN {40 50}
+    variable sweepN {40 41 42 43 44 45 46 47 48 49 50}
+    # In-band noise rises with N, so it is estimated at the top of the band.
+    variable noiseN 50
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -125,64 +128,6 @@ proc model::pumpCurrent {levels up down at} {
     return [expr {1e-6 * [cp::meanCurrent $levels $up $down $at]}]
 }
 
-# Reference spur of the model's VCO fed with the ripple of a locked window.
-# The window is resampled on an even grid over whole reference periods, the
-# drift taken out as the line through the first and last periods' means (a
-# harmonic of fref averages to zero over each), and the component at fref
-# modulates the VCO by kvco. A narrowband FM sideband is beta/2.
-proc model::spur {times values from to fref kvco {steps 256}} {
-    set periods [expr {int(floor(($to - $from) * $fref + 1e-6))}]
-    if {$periods < 2} {
-        error "model: the locked window is shorter than two reference periods"
-    }
-    set first [lindex $times 0]
-    set last [lindex $times end]
-    if {$from < $first || $from + $periods / $fref > $last} {
-        error "model: the locked window lies outside the waveform"
-    }
-    set count [expr {$periods * $steps}]
-    set dt [expr {1.0 / $fref / $steps}]
-
-    # even grid, by linear interpolation
-    set grid {}
-    set index 0
-    set length [llength $times]
-    for {set k 0} {$k < $count} {incr k} {
-        set t [expr {$from + $k * $dt}]
-        while {$index < $length - 2 && [lindex $times [expr {$index + 1}]] < $t} {
-            incr index
-        }
-        set t0 [lindex $times $index]
-        set t1 [lindex $times [expr {$index + 1}]]
-        set v0 [lindex $values $index]
-        set v1 [lindex $values [expr {$index + 1}]]
-        lappend grid [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v1}]
-    }
-
-    # drift from the first and last periods
-    set head [expr {[tcl::mathop::+ {*}[lrange $grid 0 [expr {$steps - 1}]]] / double($steps)}]
-    set tail [expr {[tcl::mathop::+ {*}[lrange $grid end-[expr {$steps - 1}] end]] / double($steps)}]
-    set slope [expr {($tail - $head) / ($periods - 1)}]
-
-    # component at fref
-    set w [expr {2 * acos(-1) / $steps}]
-    set re 0.0
-    set im 0.0
-    set k 0
-    foreach v $grid {
-        set residue [expr {$v - $slope * ($k / double($steps) - 0.5)}]
-        set re [expr {$re + $residue * cos($w * $k)}]
-        set im [expr {$im + $residue * sin($w * $k)}]
-        incr k
-    }
-    set amplitude [expr {2.0 * hypot($re, $im) / $count}]
-    set beta [expr {$kvco * $amplitude / $fref}]
-    if {$beta <= 0.0} {
-        error "model: no ripple at fref in the locked window"
-    }
-    return [list [expr {20 * log10($beta / 2.0)}] $amplitude]
-}
-
 # Noise density at one frequency, interpolated on a log axis
 proc model::density {columns name frequency} {
     set freqs [wave::column $columns freq_hz]
@@ -225,7 +170,7 @@ proc model::sources {netlist} {
 # The parameter file that the model reads
 proc model::writeParameters {path corner sources values pump vco} {
     set channel [open $path w]
-    puts $channel "# gerfalcon-lo model parameters, written by scripts/model.tcl from the model bench's runs"
+    puts $channel "# gerfalcon-lo model parameters, written by scripts/model.tcl from the block decks at one corner"
     puts $channel "corner [join $corner]"
     dict for {cell kind} $sources {
         set origin [expr {$kind eq "extracted" ? "build/${cell}_extracted.spice" : "xschem/$cell.sch"}]
@@ -243,52 +188,54 @@ proc model::writeParameters {path corner sources values pump vco} {
     close $channel
 }
 
-# Compile and run the model; returns its waveform's path
-proc model::run {work parameters n vstart} {
-    variable tstop
+# Compile the model once into the work folder
+proc model::compile {work} {
     variable root
     set image [file join $work model.vvp]
-    set wave [file join $work model_wave.txt]
     exec iverilog -g2012 -Wall -o $image \
         [file join $root model lo_pll_model_tb.sv] [file join $root model lo_pll_model.sv] \
         [file join $root rtl lo_divider.sv] >@ stdout 2>@ stderr
+    return $image
+}
+
+# Run the model from vstart; returns its waveform's path
+proc model::run {work parameters n vstart {name model}} {
+    variable tstop
+    set image [file join $work model.vvp]
+    if {![file exists $image]} {
+        model::compile $work
+    }
+    set wave [file join $work ${name}_wave.txt]
+    file delete $wave
     exec vvp -n $image +params=$parameters +n=$n +vstart=$vstart +wave=$wave +tstop=$tstop \
-        > [file join $work model.log] 2>@ stderr
+        > [file join $work $name.log] 2>@ stderr
     return $wave
 }
 
-proc model::main {work n vdd} {
-    variable fref
-    variable release
-    variable noiseOffset
-    variable marginN
-    foreach value [list $n $vdd] {
-        if {![string is double -strict $value]} {
-            error "model: '$value' is not a number"
-        }
-    }
-
-    # pump currents of the extracted core
+# Block figures at one corner: the extracted pump's currents and their
+# mismatch spread, the filter, the PFD's reset pulse and the VCO curve
+proc model::blocks {work} {
     lassign [cp::currents [wave::load $work/pump/cp_up.txt] [wave::load $work/pump/cp_dn.txt]] levels up down
     set pump {}
     foreach level $levels a $up b $down {
         lappend pump [list $level $a $b]
     }
 
-    # their mismatch, one figure a sample as the cp rows take it
     set samples {}
     foreach folder [lsort [glob -nocomplain -directory $work/mismatch -type d seed*]] {
         lassign [cp::currents [wave::load $folder/cp_up.txt] [wave::load $folder/cp_dn.txt]] - sampleUp sampleDown
         lappend samples [cp::mismatch $sampleUp $sampleDown]
     }
-    set mismatchSigma [model::sigma $samples]
+    if {[llength $samples] != 8} {
+        error "model: [llength $samples] pump mismatch samples in $work/mismatch, not 8"
+    }
 
-    # filter, reset pulse and tuning curve
     set filter [model::filterFit [wave::load $work/filter/filter_z.txt]]
     set reset [model::printed $work/pfd/pfd_reset.txt overlap]
     if {$reset <= 0.0 || $reset > 2e-9} {
         error "model: a PFD reset overlap of $reset s"
     }
+
     lassign [vco::curve [wave::load $work/vco/vco_curve.txt]] volts freqsMhz
     set freqs {}
     set vco {}
@@ -296,71 +243,118 @@ proc model::main {work n vdd} {
         lappend freqs [expr {$f * 1e6}]
         lappend vco [list $v [expr {$f * 1e6}]]
     }
+    return [dict create levels $levels up $up down $down pump $pump \
+        mismatch_sigma [model::sigma $samples] filter $filter reset $reset \
+        volts $volts freqs $freqs vco $vco]
+}
 
-    # the transistor loop, and where on the curve it locked
-    set loopColumns [wave::load $work/loop/lock_wave.txt]
+# The model's parameter file from the block figures and a VCO offset
+proc model::parameters {work blocks vdd offset} {
+    variable fref
+    set filter [dict get $blocks filter]
+    set corner [list $::env(SIGNOFF_CORNER) $::env(SIGNOFF_PROCESS) $vdd $::env(SIGNOFF_TEMP)]
+    set values [dict create vdd_v $vdd fref_hz $fref r1_ohm [dict get $filter r1] \
+        c1_f [dict get $filter c1] c2_f [dict get $filter c2] reset_s [dict get $blocks reset] \
+        mismatch_sigma_pct [dict get $blocks mismatch_sigma] divider_delay_s 0.0 vco_offset_v $offset]
+    set path [file join $work model.params]
+    model::writeParameters $path $corner [model::sources $::env(SIGNOFF_NETLIST)] \
+        $values [dict get $blocks pump] [dict get $blocks vco]
+    return $path
+}
+
+proc model::numbers {args} {
+    foreach value $args {
+        if {![string is double -strict $value]} {
+            error "model: '$value' is not a number"
+        }
+    }
+}
+
+# Lock bench, ahead of the loop: every block figure read and the model built
+proc model::check {work vdd} {
+    model::numbers $vdd
+    set blocks [model::blocks $work]
+    model::parameters $work $blocks $vdd 0.0
+    model::compile $work
+    set filter [dict get $blocks filter]
+    puts [format "blocks: R1 %.1f Ohm, C1 %.2f pF, C2 %.3f pF, reset %.1f ps, pump mismatch sigma %.3f%%" \
+        [dict get $filter r1] [expr {[dict get $filter c1] * 1e12}] [expr {[dict get $filter c2] * 1e12}] \
+        [expr {[dict get $blocks reset] * 1e12}] [dict get $blocks mismatch_sigma]]
+}
+
+# Lock bench, after the loop: the model from the loop's own vctrl at
+# release, judged by the same detector
+proc model::lock {work n vdd} {
+    variable fref
+    variable release
+    model::numbers $n $vdd
+    set blocks [model::blocks $work]
+
+    set loopColumns [wave::load $work/lock_wave.txt]
     set loop [lock::judge $loopColumns $n $vdd $release]
     if {![dict get $loop locked]} {
         error "model: the transistor loop did not lock at N = $n"
     }
     lassign [dict get $loop window] from to
     set loopLevel [lindex [lock::span [wave::column $loopColumns time] [wave::column $loopColumns vctrl] $from $to] 1]
-    lassign [model::lockPoint $volts $freqs [expr {$n * $fref}]] curveLevel kvco
+    set curveLevel [lindex [model::lockPoint [dict get $blocks volts] [dict get $blocks freqs] [expr {$n * $fref}]] 0]
     set offset [expr {$loopLevel - $curveLevel}]
 
-    set corner [list $::env(SIGNOFF_CORNER) $::env(SIGNOFF_PROCESS) $vdd $::env(SIGNOFF_TEMP)]
-    set values [dict create vdd_v $vdd fref_hz $fref r1_ohm [dict get $filter r1] \
-        c1_f [dict get $filter c1] c2_f [dict get $filter c2] reset_s $reset \
-        mismatch_sigma_pct $mismatchSigma divider_delay_s 0.0 vco_offset_v $offset]
-    set parameters [file join $work model.params]
-    model::writeParameters $parameters $corner [model::sources $::env(SIGNOFF_NETLIST)] \
-        $values $pump $vco
-
-    # the model from the loop's own vctrl at release, through the same detector
-    set modelColumns [wave::load [model::run $work $parameters $n [dict get $loop vctrl_release]]]
-    set modelLock [lock::judge $modelColumns $n $vdd $release]
+    set parameters [model::parameters $work $blocks $vdd $offset]
+    set modelLock [lock::judge [wave::load [model::run $work $parameters $n [dict get $loop vctrl_release]]] \
+        $n $vdd $release]
     if {![dict get $modelLock locked]} {
         error "model: the model did not lock at N = $n"
     }
     set cyclesLoop [dict get $loop cycles]
     set cyclesModel [dict get $modelLock cycles]
-    set lockError [expr {100.0 * abs($cyclesModel - $cyclesLoop) / $cyclesLoop}]
-
-    # spur from the transistor loop's ripple, at its own lock point
-    set vlock $loopLevel
-    lassign [model::spur [wave::column $loopColumns time] [wave::column $loopColumns vctrl] $from $to $fref $kvco] spur ripple
-    set icp [model::pumpCurrent $levels $up $down $vlock]
-
-    # phase noise at N, an estimate from .noise
-    set noisePump [model::density [wave::load $work/noise/noise_cp.txt] sdens_a2hz $noiseOffset]
-    set noiseFilter [model::density [wave::load $work/noise/noise_filter.txt] sdens_v2hz $noiseOffset]
-    set noiseVco [model::density [wave::load $work/noise/noise_vco.txt] sdens_v2hz $noiseOffset]
-    set noise [loop::phase_noise $icp $kvco $n [dict get $filter r1] [dict get $filter c1] \
-        [dict get $filter c2] $fref $reset $noisePump $noiseFilter $noiseVco $noiseOffset]
 
     puts [format "loop_lock_cycles = %d" $cyclesLoop]
     puts [format "model_lock_cycles = %d" $cyclesModel]
-    puts [format "lock_error_pct = %.2f" $lockError]
-    puts [format "spur_dbc = %.2f" $spur]
-    puts [format "pn_100k_dbchz = %.2f" [dict get $noise total]]
-    puts [format "ripple at fref %.4f mV, kvco %.1f MHz/V at %.4f V, icp %.2f uA" \
-        [expr {$ripple * 1e3}] [expr {$kvco / 1e6}] $vlock [expr {$icp * 1e6}]]
+    puts [format "lock_error_pct = %.2f" [expr {100.0 * abs($cyclesModel - $cyclesLoop) / $cyclesLoop}]]
     puts [format "vco_offset_mv = %.2f" [expr {$offset * 1e3}]]
-    puts [format "noise parts at 100 kHz: pump %.2f, filter %.2f, VCO %.2f dBc/Hz" \
+}
+
+# Model bench: block figures, the noise estimate, the sampled loop at the
+# ends of the band and the model at every N. With no loop run here the
+# VCO offset is 0.
+proc model::figures {work vdd} {
+    variable fref
+    variable release
+    variable noiseOffset
+    variable marginN
+    variable sweepN
+    variable noiseN
+    model::numbers $vdd
+    set blocks [model::blocks $work]
+    dict with blocks {}
+    set r1 [dict get $filter r1]
+    set c1 [dict get $filter c1]
+    set c2 [dict get $filter c2]
+    set parameters [model::parameters $work $blocks $vdd 0.0]
+
+    # phase noise, an estimate from .noise
+    lassign [model::lockPoint $volts $freqs [expr {$noiseN * $fref}]] vlock kvco
+    set icp [model::pumpCurrent $levels $up $down $vlock]
+    set noisePump [model::density [wave::load $work/noise/noise_cp.txt] sdens_a2hz $noiseOffset]
+    set noiseFilter [model::density [wave::load $work/noise/noise_filter.txt] sdens_v2hz $noiseOffset]
+    set noiseVco [model::density [wave::load $work/noise/noise_vco.txt] sdens_v2hz $noiseOffset]
+    set noise [loop::phase_noise $icp $kvco $noiseN $r1 $c1 $c2 $fref $reset \
+        $noisePump $noiseFilter $noiseVco $noiseOffset]
+
+    puts [format "pn_100k_dbchz = %.2f" [dict get $noise total]]
+    puts [format "noise parts at 100 kHz, N = %d: pump %.2f, filter %.2f, VCO %.2f dBc/Hz" $noiseN \
         [dict get $noise pump] [dict get $noise filter] [dict get $noise vco]]
-    puts [format "r1_ohm = %.1f" [dict get $filter r1]]
-    puts [format "c1_pf = %.2f" [expr {[dict get $filter c1] * 1e12}]]
-    puts [format "c2_pf = %.3f" [expr {[dict get $filter c2] * 1e12}]]
+    puts [format "r1_ohm = %.1f" $r1]
+    puts [format "c1_pf = %.2f" [expr {$c1 * 1e12}]]
+    puts [format "c2_pf = %.3f" [expr {$c2 * 1e12}]]
     puts [format "reset_ps = %.1f" [expr {$reset * 1e12}]]
-    puts [format "mismatch_sigma_pct = %.3f" $mismatchSigma]
+    puts [format "mismatch_sigma_pct = %.3f" $mismatch_sigma]
 
     # the sampled loop at the ends of the band
     foreach divide $marginN {
         lassign [model::lockPoint $volts $freqs [expr {$divide * $fref}]] level slope
-        set current [model::pumpCurrent $levels $up $down [expr {$level + $offset}]]
-        set r1 [dict get $filter r1]
-        set c1 [dict get $filter c1]
-        set c2 [dict get $filter c2]
+        set current [model::pumpCurrent $levels $up $down $level]
         set margins [loop::margins $current $slope $divide $r1 $c1 $c2 $fref]
         loop::table $current $slope $divide $r1 $c1 $c2 $fref 1e4 5e6 200 [file join $work loop_gain_n$divide.txt]
         puts [format "fc_khz_n%d = %.1f" $divide [expr {[dict get $margins fc_hz] / 1e3}]]
@@ -368,14 +362,35 @@ proc model::main {work n vdd} {
         puts [format "gain_margin_db_n%d = %.2f" $divide [dict get $margins gain_margin_db]]
         puts [format "kvco_mhz_per_v_n%d = %.1f" $divide [expr {$slope / 1e6}]]
     }
+
+    # the model at every N from 0.8 V
+    set misses 0
+    foreach divide $sweepN {
+        set result [lock::judge [wave::load [model::run $work $parameters $divide 0.8 model_n$divide]] \
+            $divide $vdd $release]
+        if {[dict get $result locked]} {
+            puts [format "model at N = %d: locked at cycle %d, %.4f MHz" $divide [dict get $result cycles] \
+                [expr {[dict get $result frequency] / 1e6}]]
+        } else {
+            puts [format "model at N = %d: no lock" $divide]
+            incr misses
+        }
+    }
+    puts "sweep_misses = $misses"
+}
+
+proc model::main {arguments} {
+    set usage "usage: model.tcl check WORK VDD | lock WORK N VDD | figures WORK VDD"
+    set counts {check 3 lock 4 figures 3}
+    set mode [lindex $arguments 0]
+    if {![dict exists $counts $mode] || [llength $arguments] != [dict get $counts $mode]} {
+        error $usage
+    }
+    model::$mode {*}[lrange $arguments 1 end]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $::argv] != 3} {
-        puts stderr "usage: model.tcl WORK_FOLDER N VDD"
-        exit 1
-    }
-    if {[catch {model::main {*}$::argv} message]} {
+    if {[catch {model::main $::argv} message]} {
         puts stderr $message
         exit 1
     }
