@@ -365,18 +365,34 @@ proc model::figures {work vdd} {
 
     # the model at every N from 0.8 V
     set misses 0
-    foreach divide $sweepN {
-        set result [lock::judge [wave::load [model::run $work $parameters $divide 0.8 model_n$divide]] \
-            $divide $vdd $release]
-        if {[dict get $result locked]} {
-            puts [format "model at N = %d: locked at cycle %d, %.4f MHz" $divide [dict get $result cycles] \
-                [expr {[dict get $result frequency] / 1e6}]]
+    foreach row [model::sweep $work $parameters $vdd] {
+        lassign $row divide locked cycles frequency
+        if {$locked} {
+            puts [format "model at N = %d: locked at cycle %d, %.4f MHz" $divide $cycles [expr {$frequency / 1e6}]]
         } else {
             puts [format "model at N = %d: no lock" $divide]
             incr misses
         }
     }
     puts "sweep_misses = $misses"
+}
+
+# The model from 0.8 V at every N of the sweep, each judged by the lock
+# detector at N x fref. Returns {N locked cycles frequency} rows.
+proc model::sweep {work parameters vdd} {
+    variable release
+    variable sweepN
+    set rows {}
+    foreach divide $sweepN {
+        set result [lock::judge [wave::load [model::run $work $parameters $divide 0.8 model_n$divide]] \
+            $divide $vdd $release]
+        if {[dict get $result locked]} {
+            lappend rows [list $divide 1 [dict get $result cycles] [dict get $result frequency]]
+        } else {
+            lappend rows [list $divide 0 {} {}]
+        }
+    }
+    return $rows
 }
 
 proc model::main {arguments} {

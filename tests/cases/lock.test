@@ -263,6 +263,105 @@ test flag-missing-waveform {no flag is written for a missing waveform} -body {
     list [file exists $flag] [string match *no\ waveform* $message]
 } -result {0 1}
 
+# Rows of a waveform file from a given time on, as the deck's tail
+proc tail {path tailPath from} {
+    set columns [wave::load $path]
+    set names [dict keys $columns]
+    set channel [open $tailPath w]
+    puts $channel [join $names " "]
+    set index 0
+    foreach time [dict get $columns time] {
+        if {$time >= $from} {
+            set row {}
+            foreach name $names {
+                lappend row [lindex [dict get $columns $name] $index]
+            }
+            puts $channel [join $row " "]
+        }
+        incr index
+    }
+    close $channel
+}
+
+proc flagValue {flag} {
+    set channel [open $flag r]
+    set text [read $channel]
+    close $channel
+    regexp -line {^ 0\t(\S+)$} $text -> value
+    return $value
+}
+
+test flag-tail-locked {a tail from 1.2 us that holds ten locked cycles sets the flag} -setup {
+    set path [file join [temporaryDirectory] flag_run.txt]
+    set tailPath [file join [temporaryDirectory] flag_tail.txt]
+    set flag [file join [temporaryDirectory] flag_tail.raw]
+    synthetic $path -cycles 24
+    tail $path $tailPath 1.2e-6
+} -body {
+    lock::main [list check $tailPath 45 1.8 100e-9 $flag]
+    flagValue $flag
+} -cleanup {
+    file delete $path $tailPath $flag
+} -result 1
+
+test flag-tail-short {a tail with ten reference edges, one short of a window, leaves the flag clear} -setup {
+    set path [file join [temporaryDirectory] flag_run.txt]
+    set tailPath [file join [temporaryDirectory] flag_tail.txt]
+    set flag [file join [temporaryDirectory] flag_tail.raw]
+    synthetic $path -cycles 24
+    tail $path $tailPath 1.51e-6
+} -body {
+    lock::main [list check $tailPath 45 1.8 100e-9 $flag]
+    flagValue $flag
+} -cleanup {
+    file delete $path $tailPath $flag
+} -result 0
+
+# A stray up pulse at 530 ns spoils cycle 5 (edge at 550 ns), and the run
+# ends at edge 15, so no ten clean cycles are in. A tail from 540 ns cuts the
+# stray pulse off: its cycle 5 would look clean, and the flag must not count it.
+test flag-tail-cut-cycle {a tail's cut first cycle does not count} -setup {
+    set path [file join [temporaryDirectory] flag_run.txt]
+    set strayPath [file join [temporaryDirectory] flag_stray.txt]
+    set tailPath [file join [temporaryDirectory] flag_tail.txt]
+    set flag [file join [temporaryDirectory] flag_tail.raw]
+    synthetic $path -cycles 15
+    set columns [wave::load $path]
+    set up {}
+    foreach time [dict get $columns time] value [dict get $columns up] {
+        lappend up [expr {$time > 529.9e-9 && $time < 531.1e-9 ? 1.8 : $value}]
+    }
+    dict set columns up $up
+    set channel [open $strayPath w]
+    puts $channel [join [dict keys $columns] " "]
+    set count [llength [dict get $columns time]]
+    for {set index 0} {$index < $count} {incr index} {
+        set row {}
+        foreach name [dict keys $columns] {
+            lappend row [lindex [dict get $columns $name] $index]
+        }
+        puts $channel [join $row " "]
+    }
+    close $channel
+    tail $strayPath $tailPath 540e-9
+} -body {
+    set whole [dict get [lock::judge [wave::load $strayPath] 45 1.8 100e-9] locked]
+    set unguarded [dict get [lock::judge [wave::load $tailPath] 45 1.8 540e-9] locked]
+    lock::main [list check $tailPath 45 1.8 100e-9 $flag]
+    list $whole $unguarded [flagValue $flag]
+} -cleanup {
+    file delete $path $strayPath $tailPath $flag
+} -result {0 1 0}
+
+test flag-garbled-release {a release time that is no number is an error} -setup {
+    set path [file join [temporaryDirectory] flag_run.txt]
+    synthetic $path -cycles 12
+} -body {
+    lock::main [list check $path 45 1.8 1OOn [file join [temporaryDirectory] flag_bad.raw]]
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*not a number*}
+
 test inverted-up {an up signal of swapped polarity is no lock} -setup {
     set path [file join [temporaryDirectory] inverted.txt]
     synthetic $path

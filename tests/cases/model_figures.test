@@ -1,4 +1,4 @@
-# Model parameter extraction and spur arithmetic with known answers
+# Model parameter extraction with known answers
 package require tcltest
 namespace import ::tcltest::*
 
@@ -47,35 +47,6 @@ test filter-no-zero {a pure capacitor has no resistive peak, and fails} -body {
     set columns [filterSweep 1e-6 700e-12 45e-12]
     catch {model::filterFit $columns} message
     string match "model: *" $message
-} -result 1
-
-# vctrl with a sine of amplitude a at fref on a slow ramp
-proc rippleWave {a phase {points 4000}} {
-    set times {}
-    set values {}
-    for {set i 0} {$i <= $points} {incr i} {
-        set t [expr {1e-6 + $i * 1e-6 / $points}]
-        lappend times $t
-        lappend values [expr {0.8 + 2e3 * ($t - 1e-6) + $a * sin(2 * acos(-1) * 1e7 * $t + $phase)}]
-    }
-    return [list $times $values]
-}
-
-test spur-known {1 mV at fref on 1 GHz/V is beta 0.1, so -26.02 dBc} -body {
-    lassign [rippleWave 1e-3 0.3] times values
-    lassign [model::spur $times $values 1e-6 2e-6 1e7 1e9] spur amplitude
-    list [format %.2f $spur] [format %.4f [expr {$amplitude * 1e3}]]
-} -result {-26.02 1.0000}
-
-test spur-doubles {twice the ripple reads 6.02 dB higher} -body {
-    lassign [rippleWave 2e-3 1.1] times values
-    format %.2f [lindex [model::spur $times $values 1e-6 2e-6 1e7 1e9] 0]
-} -result -20.00
-
-test spur-short-window {a window under two reference periods fails} -body {
-    lassign [rippleWave 1e-3 0.0] times values
-    catch {model::spur $times $values 1e-6 1.05e-6 1e7 1e9} message
-    string match "*shorter*" $message
 } -result 1
 
 test sigma-known {sample deviation of 1 to 4} -body {
@@ -156,13 +127,23 @@ test main-empty-folder {a run folder without the block runs fails} -setup {
     set empty [file join [temporaryDirectory] empty_run]
     file mkdir $empty
 } -body {
-    catch {model::main $empty 49 1.8} message
+    catch {model::main [list check $empty 1.8]} message
     string match "*no waveform file*" $message
 } -result 1
 
 test main-garbled-n {an N that is not a number fails} -body {
-    catch {model::main [temporaryDirectory] 4x9 1.8} message
+    catch {model::main [list lock [temporaryDirectory] 4x9 1.8]} message
     string match "*not a number*" $message
+} -result 1
+
+test main-unknown-mode {an unknown mode fails with the usage} -body {
+    catch {model::main [list spur [temporaryDirectory] 1.8]} message
+    string match "usage:*" $message
+} -result 1
+
+test main-short {a mode with too few arguments fails with the usage} -body {
+    catch {model::main [list lock [temporaryDirectory] 1.8]} message
+    string match "usage:*" $message
 } -result 1
 
 cleanupTests
