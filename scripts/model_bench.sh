@@ -6,6 +6,6 @@ bench=model
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 source "$root/scripts/run_deck.sh"
 
-run_blocks pump filter pfd vco noise mismatch
+run_blocks filter pfd noise pump vco mismatch
 tclsh "$root/scripts/model.tcl" figures "$work" "$SIGNOFF_VDD"
 echo "CPU seconds: block decks $(deck_cpu "${block_folders[@]}")"

@@ -77,9 +77,9 @@ mismatch_header() {
     echo "$path"
 }
 
-# run_blocks NAME...: the model's block decks, two at a time. pump holds the
-# extracted core's currents and mismatch/seed1 to seed8 the same deck with
-# the kit's mismatch on.
+# run_blocks NAME...: the model's block decks, two at a time, and none
+# started once one has failed. pump holds the extracted core's currents and
+# mismatch/seed1 to seed8 the same deck with the kit's mismatch on.
 mismatch_seeds="1 2 3 4 5 6 7 8"
 block_folders=()
 run_blocks() {
@@ -114,6 +114,9 @@ run_blocks() {
         if ((running == 2)); then
             wait -n || status=1
             running=$((running - 1))
+        fi
+        if ((status != 0)); then
+            break
         fi
     done
     while ((running > 0)); do
