@@ -294,7 +294,7 @@ def source_of(spec, values, bench_folder):
     bench = spec["figure"].split(".")[0]
     if bench == "model":
         return "model"
-    words = []
+    words = ["model against the transistor loop"] if spec["figure"] == "lock.lock_error_pct" else []
     for kind in sorted({value["netlist"] for value in values}):
         if kind == "layout":
             words.append("extracted layout")
