@@ -9,7 +9,7 @@ LEAVES := lo_bias lo_pfd lo_cp lo_lpf lo_preset lo_vco lo_lobuf lo_presc
 NETLISTS := $(LEAVES:%=$(BUILD)/%.spice)
 COSIM := $(BUILD)/lo_divider_cosim.vvp
 
-.PHONY: all crossed datasheet netlists layout lock lock-zero test unit signoff clean
+.PHONY: all crossed datasheet netlists layout lock lock-zero presc-probe test unit signoff clean
 all: netlists $(COSIM) layout
 
 # main job: the whole loop at tt, N = 45
@@ -23,6 +23,15 @@ lock-zero: all
 # block benches at crossed corners, kept out of CI's signoff/*.toml
 crossed: all
 	signoff sim signoff/crossed/lo_crossed.toml preset cp buffer vco iq startup divchain -j 2
+
+# prescaler timing at the VCO ceiling, N = 41, kept out of CI. LATE delays
+# mod1 and p0q further (ps, commas make a sweep), e.g. make presc-probe LATE=0,1250
+presc-probe: all
+	printf '%s\n' 'include = "signoff/lo_pll.toml"' '[[bench]]' 'name = "presc_probe"' \
+	  'deck = "benches/presc_probe.sp"' \
+	  'post = "tclsh scripts/divchain_count.tcl $$SIGNOFF_DIR/presc_probe_wave.txt $$SIGNOFF_N $$SIGNOFF_VDD && tclsh scripts/presc_probe.tcl $$SIGNOFF_DIR/presc_probe_wave.txt $$SIGNOFF_VDD"' \
+	  > $(BUILD)/presc_probe.toml
+	signoff sim $(BUILD)/presc_probe.toml presc_probe --corner ss_cold,ff_cold --at n=41 --at late_ps=$${LATE:-0} -j 2 --out $(BUILD)/signoff/presc_probe
 
 unit:
 	tclsh tests/all.tcl

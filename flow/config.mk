@@ -13,6 +13,23 @@ export SYNTH_HDL_FRONTEND = slang
 # does. SYNTH_ARGS stays empty: -noabc made the ss_cold paths 0.47 ns longer.
 export ADDER_MAP_FILE :=
 
+# Gates with three or four pmos in series are kept out, and so is mux2. ABC
+# maps with the tt_025C_1v80 Liberty, where or3_1 takes 4 times as long as
+# nand2_1 (into 5 fF), but at ss_n40C_1v60 it takes 6.6 times as long
+# (0.98 against 0.15 ns), and these cells made the paths that missed half the
+# ss_cold ceiling.
+export DONT_USE_CELLS = \
+  sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or3b_* \
+  sky130_fd_sc_hd__or4_* sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_* \
+  sky130_fd_sc_hd__nor3_* sky130_fd_sc_hd__nor3b_* \
+  sky130_fd_sc_hd__nor4_* sky130_fd_sc_hd__nor4b_* sky130_fd_sc_hd__nor4bb_* \
+  sky130_fd_sc_hd__o31a_* sky130_fd_sc_hd__o31ai_* \
+  sky130_fd_sc_hd__o32a_* sky130_fd_sc_hd__o32ai_* \
+  sky130_fd_sc_hd__o41a_* sky130_fd_sc_hd__o41ai_* \
+  sky130_fd_sc_hd__o311a_* sky130_fd_sc_hd__o311ai_* \
+  sky130_fd_sc_hd__o2111a_* sky130_fd_sc_hd__o2111ai_* \
+  sky130_fd_sc_hd__mux2_*
+
 # slow and fast Liberty
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast

@@ -24,17 +24,21 @@ set_input_delay 0 -clock clk [get_ports {p[*]}]
 set_false_path -hold -from [get_ports {p[*]}]
 
 # prescaler controls
-# The prescaler must see mod1 and p0q one VCO period at its ceiling, less its
-# 0.2 ns setup, after fo. That period follows the corner: we take the ss_hot
-# ceiling of about 595 MHz (1.68 ns) for the flow's slow Liberty, and flow/run.sh
-# times each corner's Liberty against its own ceiling, down to 0.98 ns
-# (1022 MHz) at ff_cold.
+# lo_presc samples mod_in and p0 on the VCO edge that raises fo next, since
+# its b1 gate is held high by a until the VCO edge after fo. mod1 and p0q
+# therefore have two VCO periods, less the VCO-to-fo delay and the output
+# inverter. In the presc_probe bench at ss_cold that overhead is 0.72 ns at
+# this port, and a request 50 ps later slips to the next fo period. We take
+# 1.0 ns at every corner to leave margin for wire and the bridges' ideal edges.
+# The VCO period follows the corner: the ss_hot ceiling of about 595 MHz
+# (1.68 ns) for the flow's slow Liberty, and flow/run.sh times each corner's
+# Liberty against its own ceiling.
 set vco_period 1.68
 if {[info exists ::env(DIVIDER_VCO_PERIOD_NS)]} {
   set vco_period $::env(DIVIDER_VCO_PERIOD_NS)
 }
-set prescaler_setup 0.2
-set_output_delay -max [expr {$period - ($vco_period - $prescaler_setup)}] \
+set prescaler_overhead 1.0
+set_output_delay -max [expr {$period - (2 * $vco_period - $prescaler_overhead)}] \
   -clock clk [get_ports {mod1 p0q}]
 set_output_delay -min 0 -clock clk [get_ports {mod1 p0q}]
 

@@ -56,7 +56,7 @@ number violations "$violations"
 
 # half the VCO ceiling
 # Each corner's Liberty runs at half that corner's VCO ceiling at vctrl = vdd,
-# with mod1 and p0q due one VCO period less the prescaler's setup after fo.
+# with mod1 and p0q due two VCO periods less the prescaler's overhead after fo.
 # The Liberty is the kit's nearest to each corner's supply and temperature.
 # The ceilings are the VCO's top in the vco and divchain benches, rounded up
 # (595.6, 740.2, 813.4 and 859.7 MHz at ss_hot, ss_cold, tt and ff_hot), except
