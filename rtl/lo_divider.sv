@@ -77,8 +77,8 @@ module lo_divider (
         end
     end
 
-    // count == half on the next edge; half_mark is never 0, so this stays
-    // clear across the reload
+    // count == half on the next edge. half_mark is never 0, so the flag
+    // stays clear across the reload.
     always_ff @(posedge clk or negedge run) begin
         if (!run) at_half <= 1'b0;
         else      at_half <= (count == half_mark);
