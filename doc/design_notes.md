@@ -40,7 +40,13 @@ At ff_cold the threshold is higher, so a2 sagged more slowly and sat near the ne
 
 The clock PMOS of both first stages now sits next to the output (vdd, data PMOS, clock PMOS, a1), so nothing can share charge with a1 or b1 while clk is high. Weak keepers (0.42/1 um) hold every node that would otherwise float: a2 and b2 through a PMOS gated by na and nb while clk is high, and na and nb through a weak inverter from a and b while clk is low (b is a new small inverter on nb). The same scratch runs count N in every division with either setting, and the divchain bench now ramps vctrl from 0 V to vdd under the loop's own settings at every corner.
 
-**Divider logic too slow at half the ss_cold ceiling (open).** The first run of the stock flow (flow/run.sh) met setup at 250 MHz only once mod1 and p0q were held to the budget of the ss_hot ceiling at the slow Liberty: held to the ff_cold budget (0.78 ns after fo), the slow Liberty's flops alone take about 0.9 ns behind a 0.44 ns clock tree, and setup read -0.546 ns. Clearing the platform's adder map gained 0.42 ns at ss_hot, and -noabc cost 0.47 ns at ss_cold, so neither is used. Timed at half each corner's ceiling, ss_cold misses by 0.447 ns (741 MHz, ss_n40C_1v60 Liberty): its logic is as slow as at ss_hot while its ring is faster. The count decode into half and p0q and the path to mod1 and p0q both miss; a faster decode (a one-hot or pre-decoded count) is the likely fix and is not built (signoff/pending).
+**Divider logic too slow at half the ss_cold ceiling (mended).** The first run of the stock flow (flow/run.sh) met setup at 250 MHz only once mod1 and p0q were held to the budget of the ss_hot ceiling at the slow Liberty: held to the ff_cold budget (0.78 ns after fo), the slow Liberty's flops alone take about 0.9 ns behind a 0.44 ns clock tree, and setup read -0.546 ns. Clearing the platform's adder map gained 0.42 ns at ss_hot, and -noabc cost 0.47 ns at ss_cold, so neither is used. Timed at half each corner's ceiling, ss_cold missed by 0.447 ns (741 MHz, ss_n40C_1v60 Liberty), since its logic is as slow as at ss_hot while its ring is faster. Two things were wrong.
+
+The first was the constraint. It held mod1 and p0q to one VCO period less 0.2 ns after fo, but lo_presc's b1 gate is held high by a from each fo edge until the next VCO edge, so the cell samples mod_in and p0 on the VCO edge that raises fo next. The prescaler probe (benches/presc_probe.sp, `make presc-probe`) holds vctrl at vdd at N = 41 and delays every output of the logic by late_ps. At ss_cold (732 MHz) a request that reaches the mod1 pin 2.216 ns after fo is still taken, and one at 2.271 ns moves all seven stretches of the run one fo period later; at ff_cold (966 MHz) the edge lies between 1.745 and 1.854 ns. That is two VCO periods less 0.72 ns at ss_cold and 0.45 ns at ff_cold. A late request does not miscount: the stretch moves to the next fo period inside the same division, so the probe counts moved stretches rather than miscounts. flow/constraint.sdc now asks for two VCO periods less 1.0 ns at every corner.
+
+The second was the decode. rtl/lo_divider.sv now registers the end of the count (two copies, busy and busy_load, so that each drives half the fanout), the borrow into the count's upper bits (low_left) and the end of div_out's high half (at_half), one fo period early. A yosys miter against the previous module found no difference over 80 cycles from reset with P and rst_n free at every step, and a lockstep run of 2 million cycles in Icarus with random P and resets found none either. Three attempts on the way: a count-end flag that reset to 1 became an asynchronously set flop with 1.94 ns from clock to output into twelve loads (-0.885 ns); with that mended, the borrow chain through o31a_2 and nor4 missed by 0.248 ns; with the registered borrow, count[1] to busy through or3_4 missed by 0.449 ns. ABC maps with the tt_025C_1v80 Liberty, where or3_1 takes four times as long as nand2_1, but at ss_n40C_1v60 it takes 6.6 times as long (0.98 against 0.15 ns). flow/config.mk now keeps the three- and four-high or, nor and o-a-i cells and mux2 out of the mapping. The half-ceiling slack is now +0.288 ns at ss_cold and +0.50 to +1.00 ns elsewhere, with setup +1.000 ns and hold +0.144 ns at 250 MHz (`signoff sim signoff/lo_pll.toml flow` at commit 9295f7f).
+
+The routed logic's delay from fo to the mod1 port at ss_n40C_1v60 is 1.37 ns, against the 770 ps that the loop and divchain decks give d_cosim's outputs at 1.62 V. The probe puts the latest safe change about 2.0 ns after fo there, so the cell still takes the request in time, but the decks' bridge delay is short of the routed figure at the slow corners.
 
 ## Loop
 
@@ -71,3 +77,7 @@ The same state also cost the loop its first correction. Comparing the model with
 **No lock from 0 V within 80 cycles at the slow corners (mended).** The lock_zero bench holds rst_n low for 5 us with the filter empty and then releases the loop at N = 50. With the filter of the time (R1 1.8 kOhm, C1 500 pF, C2 40 pF), ff_cold locked at cycle 61, while ss_hot had not locked after 100 cycles, and ss_cold had not locked by cycle 80, where that run was stopped (scratch runs of `signoff sim signoff/lo_pll.toml lock_zero`). The time goes into charging the filter (540 pF then, 745 pF now) from 0 V to the lock point with 100 uA, which the PFD delivers at about 70% duty while the divider is slow: 0.9 V took about 70 reference cycles before any settling, and takes about 95 with the present filter. ss_hot is worst, because it locks highest (0.91 V) and its Kvco there is only 0.43 GHz/V, where the tuning curve bends toward the ring's top speed, so its settling is slow too (53 to 56 cycles even from 0.8 V). The planned filter (C1 190 pF) would have charged in about 25 cycles, but C1 grew to 500 and then 700 pF for the ripple row. With the present filter no corner locks within 80 cycles: tt and ff_cold had not locked after 100 cycles and ff_hot locked at cycle 88 (`signoff sim signoff/lo_pll.toml lock_zero` at those corners, as make lock-zero runs it), and ss_hot and ss_cold had not locked after 100 cycles in the CI run of this tree. A fix needs either a faster start (the filter preset to a mid-range level while rst_n is low) or a VCO whose lock point at ss_hot sits lower on a steeper slope. The first was built: lo_preset (doc/design.md) charges C1 to about 0.8 V while rst_n is low, from a replica of the VCO's V-to-I, so that a long reset leaves the loop where the lock rows start. With it the lock from 0 V met its row: 56 cycles at ss_hot and 61 at ss_cold (scratch runs of `signoff sim signoff/lo_pll.toml lock_zero` at those corners, before the bench moved to signoff/lo_pll_powerup.toml), against 56 and 62 from 0.8 V in the lock rows.
 
 **Ripple over the first locked cycles.** With the planned filter (R1 3.7 kOhm, C1 190 pF, C2 10 pF) and the Kvco that the VCO came out with, the loop locked at tt, N = 45, in 19 cycles, but ripple_mv read 9.55 mV. The ripple over the first ten locked cycles is set by the phase error still left then. A locked cycle may carry up to about 0.75 ns of error, and 100 uA for 0.75 ns moves a 10 pF C2 by 7.5 mV. C2 went to 40 pF. C1 went to 500 pF, so that C2 stays under a tenth of it, and R1 to 1.8 kOhm, which keeps zeta between 0.8 and 1.0 over the Kvco spread and the bandwidth between 0.5 and 1 MHz. The filter's MIM area is now about 270,000 um2, well over the plan's 100,000 um2.
+
+**The incremental lock check saved less than expected.** The lock deck's stopping check used to write and reread the whole wave every five reference cycles, which a scratch measurement had put at about 5% of a run. It now reads only the wave from 12.5 reference periods before the previous check, since any ten-cycle window that the previous check could not finish lies inside that tail. The tail's first cycle can be cut, which can hide a stray PFD pulse, so the check counts only cycles that start half a period after the tail's first sample (a tcltest case shows a false lock without this guard). On the saved waves of two lock runs the checks took 9.7 against 16.6 CPU-s at tt, N = 45 (7 checks), and 18.4 against 49.7 CPU-s at ss_cold, N = 50 (13 checks), with the same flag at every check, so the saving is 0.5 to 1.5% of a run and not 5%. It is kept, because its cost no longer grows with the length of the run. Both decks took the same 156,952 timepoints at tt, N = 45, and wrote the same wave.
+
+**The PFD reset deck's print step.** The model's PFD deck printed at 1 ps, which bounded its time step, and it cost 71 CPU-s at tt. At 5 ps it costs 15 CPU-s and the reset overlap moves from 303.03 to 303.15 ps. It now runs in every lock run, so the difference counted eleven times in CI.
