@@ -222,7 +222,10 @@ C {devices/capa.sym} 760 1280 0 0 {name=Cw_clk_div value=2e-15 m=1}
 C {devices/lab_pin.sym} 760 1250 0 1 {name=l89 lab=clk_div}
 C {devices/lab_pin.sym} 760 1310 0 1 {name=l90 lab=vss}
 T {wire load} 720 1325 0 0 0.2 0.2 {}
-T {ph1n to spare1n} 1100 -140 0 0 0.35 0.35 {}
+T {ph1n, unused} 1100 -140 0 0 0.35 0.35 {}
+T {Nothing reads this tap, so it has no output stage.
+The first two inverters stay so that this ring
+node is loaded like the others.} 1100 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1140 0 0 0 {name=Mfirst_p1n L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -259,24 +262,6 @@ C {devices/lab_pin.sym} 1160 450 0 1 {name=l103 lab=second1n}
 C {devices/lab_pin.sym} 1160 510 0 1 {name=l104 lab=vss}
 C {devices/lab_pin.sym} 1120 480 0 0 {name=l105 lab=first1n}
 C {devices/lab_pin.sym} 1160 480 0 1 {name=l106 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1140 640 0 0 {name=Mout_p1n L=0.15 W=16 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 610 0 1 {name=l107 lab=vdd}
-C {devices/lab_pin.sym} 1160 670 0 1 {name=l108 lab=spare1n}
-C {devices/lab_pin.sym} 1120 640 0 0 {name=l109 lab=second1n}
-C {devices/lab_pin.sym} 1160 640 0 1 {name=l110 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 800 0 0 {name=Mout_n1n L=0.15 W=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 770 0 1 {name=l111 lab=spare1n}
-C {devices/lab_pin.sym} 1160 830 0 1 {name=l112 lab=vss}
-C {devices/lab_pin.sym} 1120 800 0 0 {name=l113 lab=second1n}
-C {devices/lab_pin.sym} 1160 800 0 1 {name=l114 lab=vss}
 C {devices/capa.sym} 1140 960 0 0 {name=Cw_first1n value=1e-15 m=1}
 C {devices/lab_pin.sym} 1140 930 0 1 {name=l115 lab=first1n}
 C {devices/lab_pin.sym} 1140 990 0 1 {name=l116 lab=vss}
@@ -285,10 +270,6 @@ C {devices/capa.sym} 1140 1120 0 0 {name=Cw_second1n value=1e-15 m=1}
 C {devices/lab_pin.sym} 1140 1090 0 1 {name=l117 lab=second1n}
 C {devices/lab_pin.sym} 1140 1150 0 1 {name=l118 lab=vss}
 T {wire load} 1100 1165 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1140 1280 0 0 {name=Cw_spare1n value=2e-15 m=1}
-C {devices/lab_pin.sym} 1140 1250 0 1 {name=l119 lab=spare1n}
-C {devices/lab_pin.sym} 1140 1310 0 1 {name=l120 lab=vss}
-T {wire load} 1100 1325 0 0 0.2 0.2 {}
 T {ph2p to q_n} 1480 -140 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1520 0 0 0 {name=Mfirst_p2p L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -423,7 +404,10 @@ C {devices/capa.sym} 1900 1280 0 0 {name=Cw_q_p value=2e-15 m=1}
 C {devices/lab_pin.sym} 1900 1250 0 1 {name=l179 lab=q_p}
 C {devices/lab_pin.sym} 1900 1310 0 1 {name=l180 lab=vss}
 T {wire load} 1860 1325 0 0 0.2 0.2 {}
-T {ph3p to spare3p} 2240 -140 0 0 0.35 0.35 {}
+T {ph3p, unused} 2240 -140 0 0 0.35 0.35 {}
+T {Nothing reads this tap, so it has no output stage.
+The first two inverters stay so that this ring
+node is loaded like the others.} 2240 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2280 0 0 0 {name=Mfirst_p3p L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -460,24 +444,6 @@ C {devices/lab_pin.sym} 2300 450 0 1 {name=l193 lab=second3p}
 C {devices/lab_pin.sym} 2300 510 0 1 {name=l194 lab=vss}
 C {devices/lab_pin.sym} 2260 480 0 0 {name=l195 lab=first3p}
 C {devices/lab_pin.sym} 2300 480 0 1 {name=l196 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2280 640 0 0 {name=Mout_p3p L=0.15 W=16 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 610 0 1 {name=l197 lab=vdd}
-C {devices/lab_pin.sym} 2300 670 0 1 {name=l198 lab=spare3p}
-C {devices/lab_pin.sym} 2260 640 0 0 {name=l199 lab=second3p}
-C {devices/lab_pin.sym} 2300 640 0 1 {name=l200 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 800 0 0 {name=Mout_n3p L=0.15 W=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2300 770 0 1 {name=l201 lab=spare3p}
-C {devices/lab_pin.sym} 2300 830 0 1 {name=l202 lab=vss}
-C {devices/lab_pin.sym} 2260 800 0 0 {name=l203 lab=second3p}
-C {devices/lab_pin.sym} 2300 800 0 1 {name=l204 lab=vss}
 C {devices/capa.sym} 2280 960 0 0 {name=Cw_first3p value=1e-15 m=1}
 C {devices/lab_pin.sym} 2280 930 0 1 {name=l205 lab=first3p}
 C {devices/lab_pin.sym} 2280 990 0 1 {name=l206 lab=vss}
@@ -486,11 +452,10 @@ C {devices/capa.sym} 2280 1120 0 0 {name=Cw_second3p value=1e-15 m=1}
 C {devices/lab_pin.sym} 2280 1090 0 1 {name=l207 lab=second3p}
 C {devices/lab_pin.sym} 2280 1150 0 1 {name=l208 lab=vss}
 T {wire load} 2240 1165 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2280 1280 0 0 {name=Cw_spare3p value=2e-15 m=1}
-C {devices/lab_pin.sym} 2280 1250 0 1 {name=l209 lab=spare3p}
-C {devices/lab_pin.sym} 2280 1310 0 1 {name=l210 lab=vss}
-T {wire load} 2240 1325 0 0 0.2 0.2 {}
-T {ph3n to spare3n} 2620 -140 0 0 0.35 0.35 {}
+T {ph3n, unused} 2620 -140 0 0 0.35 0.35 {}
+T {Nothing reads this tap, so it has no output stage.
+The first two inverters stay so that this ring
+node is loaded like the others.} 2620 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2660 0 0 0 {name=Mfirst_p3n L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -527,24 +492,6 @@ C {devices/lab_pin.sym} 2680 450 0 1 {name=l223 lab=second3n}
 C {devices/lab_pin.sym} 2680 510 0 1 {name=l224 lab=vss}
 C {devices/lab_pin.sym} 2640 480 0 0 {name=l225 lab=first3n}
 C {devices/lab_pin.sym} 2680 480 0 1 {name=l226 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2660 640 0 0 {name=Mout_p3n L=0.15 W=16 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2680 610 0 1 {name=l227 lab=vdd}
-C {devices/lab_pin.sym} 2680 670 0 1 {name=l228 lab=spare3n}
-C {devices/lab_pin.sym} 2640 640 0 0 {name=l229 lab=second3n}
-C {devices/lab_pin.sym} 2680 640 0 1 {name=l230 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2660 800 0 0 {name=Mout_n3n L=0.15 W=8 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2680 770 0 1 {name=l231 lab=spare3n}
-C {devices/lab_pin.sym} 2680 830 0 1 {name=l232 lab=vss}
-C {devices/lab_pin.sym} 2640 800 0 0 {name=l233 lab=second3n}
-C {devices/lab_pin.sym} 2680 800 0 1 {name=l234 lab=vss}
 C {devices/capa.sym} 2660 960 0 0 {name=Cw_first3n value=1e-15 m=1}
 C {devices/lab_pin.sym} 2660 930 0 1 {name=l235 lab=first3n}
 C {devices/lab_pin.sym} 2660 990 0 1 {name=l236 lab=vss}
@@ -553,7 +500,3 @@ C {devices/capa.sym} 2660 1120 0 0 {name=Cw_second3n value=1e-15 m=1}
 C {devices/lab_pin.sym} 2660 1090 0 1 {name=l237 lab=second3n}
 C {devices/lab_pin.sym} 2660 1150 0 1 {name=l238 lab=vss}
 T {wire load} 2620 1165 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2660 1280 0 0 {name=Cw_spare3n value=2e-15 m=1}
-C {devices/lab_pin.sym} 2660 1250 0 1 {name=l239 lab=spare3n}
-C {devices/lab_pin.sym} 2660 1310 0 1 {name=l240 lab=vss}
-T {wire load} 2620 1325 0 0 0.2 0.2 {}
