@@ -6,7 +6,10 @@ and were given only the requirements and the plan. They worked cases by
 hand from the kit's model files and Liberty tables. The table keeps each
 fault they could show, what was changed, and the run that now covers it.
 Rows S1 to S3 come from a second reading of the plan and the
-specification, and rows L1 to L5 from runs on the landed design.
+specification, and rows L1 to L5 from runs on the landed design. Rows T1
+to T7 come from a review of the second and third landings with scratch
+runs on a copy, and rows P1 to P4 from a reading of the changed plan that
+followed it; T2 to T6 are still open and have no row yet.
 
 .. list-table::
    :header-rows: 1
@@ -205,3 +208,66 @@ specification, and rows L1 to L5 from runs on the landed design.
        running bias.
      - lock bench (vctrl at release); model bench at every corner
        (lock_error_pct)
+   * - T1
+     - CI took 6992 s of its 7200 and about 700 core-minutes. The model
+       bench ran five loop runs of its own, ff_cold took 14.5 Newton
+       iterations per timepoint against 5.0 at tt, and the LO buffers'
+       output edges set the step (the three spare chains about 17% of a
+       loop run).
+     - nothing more can land
+     - One loop run per corner and N carries the model's comparison (the
+       lock bench is a command bench that runs the block decks, the loop
+       and the model), and the model bench runs no loop. The spare
+       chains' output stages are gone, the first two inverters kept on
+       every tap. The lock deck ends at 90.5 cycles, and its stopping
+       check reads only the tail of the wave. The costly corners come
+       first in the locked corner list, and make signoff starts the
+       power-up runs beside lo_pll at once.
+     - CI run on a clean clone, wall time and core-minutes with their
+       split (README); ff_cold window table (doc/design_notes.md)
+   * - T7
+     - The flow held mod1 and p0q to one VCO period after fo, but
+       lo_presc takes them on the VCO edge that raises fo next; the
+       count decode's miss at half the ss_cold ceiling (-0.45 ns) was
+       real.
+     - wrong constraint, open row
+     - The budget is two VCO periods less 1.0 ns after fo, from the
+       prescaler probe (0.72 ns of overhead at ss_cold, 0.45 ns at
+       ff_cold). The count end, the borrow and div_out's half mark are
+       registered one fo period early, and the slowest stacked gates are
+       kept out of the mapping.
+     - make presc-probe at ss_cold and ff_cold; flow_half_ceiling
+       (+0.288 ns at ss_cold); divider_bench, divider_reset, divider_pbit
+   * - P1
+     - Without the model's loops CI still came to about 553 core-minutes,
+       69 minutes on 8 cores at perfect packing, and two cores cannot
+       hold the rows' eleven loop runs within 120 minutes.
+     - CI does not land with room
+     - The cuts of T1, each measured on its own (doc/design_notes.md);
+       block decks before the loop, so a broken block costs seconds. The
+       README states that CI needs eight cores.
+     - CI run on a clean clone, split in the README
+   * - P2
+     - With model_lock at N = 40 and 50, ss_cold locks at N = 40 in 11
+       cycles, so the model may differ by two cycles only.
+     - a met row at risk on noise
+     - model_lock reads N = 50, the longer lock at every corner; the
+       lock bench prints lock_error_pct at N = 40 too, and the README
+       records it.
+     - lock bench at N = 50 (model_lock); N = 40 figures in the README
+   * - P3
+     - Odd P lost its closed-loop model comparison once the run at N = 49
+       went.
+     - untested path
+     - A project row on lock_error_pct at the power run (tt, N = 45),
+       and the model alone at every N from 40 to 50 from 0.8 V, which
+       must lock at N x 10 MHz.
+     - rows model_lock_odd and model_sweep
+   * - P4
+     - Moving the block decks into the lock bench could drop the
+       mismatch run that the model needs.
+     - the model stops or loses its mismatch
+     - The eight-seed pump run stays with the block decks of both
+       command benches.
+     - mismatch_sigma_pct in the parameter file of every lock and model
+       run
