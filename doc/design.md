@@ -131,7 +131,7 @@ The floor sets about 210 to 270 MHz at every corner, the V-to-I adds 0.63 to 1.4
 
 ## LO buffers (lo_lobuf)
 
-Every ring node drives the same three-inverter chain (2/4, 4/8 and 8/16 um), so all eight nodes see the same load and the I/Q spacing depends on matching alone. i_p, i_n, q_p and q_n come from the ph0n, ph0p, ph2n and ph2p chains, so Q lags I by two stages, 90 degrees. clk_div is the ph1p chain's output; the other unused chains end in their own wire load.
+Every ring node drives the same first two inverters (2/4 and 4/8 um), so all eight nodes see the same load and the I/Q spacing depends on matching alone. i_p, i_n, q_p and q_n come from the ph0n, ph0p, ph2n and ph2p chains through an 8/16 um output inverter, so Q lags I by two stages, 90 degrees, and clk_div from the ph1p chain's. The ph1n, ph3p and ph3n chains are read by nothing and stop after their second inverter, which keeps the first inverter's load, and so the ring node's, the same as on the used taps. Their output inverters were dropped because they cost about a sixth of a loop run's CPU and 121 uA at tt and 450 MHz (doc/design_notes.md).
 
 ## PFD (lo_pfd)
 

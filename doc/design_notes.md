@@ -78,6 +78,22 @@ The same state also cost the loop its first correction. Comparing the model with
 
 **Ripple over the first locked cycles.** With the planned filter (R1 3.7 kOhm, C1 190 pF, C2 10 pF) and the Kvco that the VCO came out with, the loop locked at tt, N = 45, in 19 cycles, but ripple_mv read 9.55 mV. The ripple over the first ten locked cycles is set by the phase error still left then. A locked cycle may carry up to about 0.75 ns of error, and 100 uA for 0.75 ns moves a 10 pF C2 by 7.5 mV. C2 went to 40 pF. C1 went to 500 pF, so that C2 stays under a tenth of it, and R1 to 1.8 kOhm, which keeps zeta between 0.8 and 1.0 over the Kvco spread and the bandwidth between 0.5 and 1 MHz. The filter's MIM area is now about 270,000 um2, well over the plan's 100,000 um2.
 
+**ff_cold took three times the solver work of tt.** On the lock deck's first 400 ns (N = 45, scratch copies of the deck as signoff builds it, with rusage), ff_cold needed 14.4 Newton iterations per timepoint against 5.0 at tt, and 3.1 times the CPU. Iteration and timepoint counts repeat exactly from run to run, while the CPU of one deck varied by up to 25% on the shared machine, so CPU ratios come from decks started together. A ring with lo_lobuf alone at vctrl = 0.75 V shows the same (14.8 against 4.9 over 100 ns), the ring with the first inverter of each chain only does not (4.8 against 4.6), and the ring alone takes 4.0. The cost comes from inverters that are large for their load: at ff_cold their edges are much faster than the 50 ps step bound, so the Newton solve across an edge often runs to its limit and the step is cut. Bypass off, KLU off, other lengths and the body network changed nothing.
+
+| Window | Case | Iterations per timepoint | Timepoints accepted / rejected | CPU (s, decks started together) |
+|---|---|---|---|---|
+| lock deck, tt | as before | 5.02 | 11,258 / 3,451 | 91.1 |
+| lock deck, tt | spare output stages dropped | 4.99 | 10,563 / 3,060 | 81.1 |
+| lock deck, ff_cold | as before | 14.42 | 17,398 / 5,096 | 286.0 |
+| lock deck, ff_cold | spare output stages dropped | 12.48 | 15,164 / 4,269 | 236.1 |
+| lock deck, ff_cold | I/Q output stages and their loads dropped as well | 15.35 | 13,493 / 2,898 | |
+| ring and lo_lobuf, ff_cold | every output stage dropped | 15.47 | | |
+| ring and lo_lobuf, ff_cold | first inverters only | 4.82 | | |
+
+The output inverters of the three unused taps (16/8 um into 2 fF) were the worst of these, and nothing read them, so they were dropped. The first two inverters stay on every tap, so that every ring node carries the same load. This cut the window's CPU by 17% at ff_cold and 11% at tt and saves 121 uA of buffer current at tt and 450 MHz, and no vco, iq, startup or divchain figure moved by more than 0.1 MHz, 0.004 degrees or 2.4 ns (the benches at the five corners on the tree before and after). The rest of the excess sits in the second inverters (8/4 um), which drive little more than their wire; the I/Q output stages into 100 fF are not part of it, since without them ff_cold rose to 15.4 iterations per timepoint. Turning the unused taps' second inverters into gate-only loads gave 11.4 in place of 12.5 and was not worth the circuit change. ff_cold still takes 2.5 times tt's iterations per timepoint, against the aim of 1.5.
+
+A 20 ps step bound brings ff_cold to 5.6 iterations per timepoint and halves its window's CPU, but it slows tt (100.7 s against 71 to 92 s), and ngspice gave no way here to set the bound by corner from the deck's own parameters (a `.csparam` on the temperature does not parse), so the bound stays at 50 ps. `.options abstol=1e-10` took 0.98 of the CPU at tt and ff_cold on decks started together (the 0.93 first seen came from single runs, whose CPU varied from 0.83 to 1.24 of each other), so it was not taken.
+
 **The incremental lock check saved less than expected.** The lock deck's stopping check used to write and reread the whole wave every five reference cycles, which a scratch measurement had put at about 5% of a run. It now reads only the wave from 12.5 reference periods before the previous check, since any ten-cycle window that the previous check could not finish lies inside that tail. The tail's first cycle can be cut, which can hide a stray PFD pulse, so the check counts only cycles that start half a period after the tail's first sample (a tcltest case shows a false lock without this guard). On the saved waves of two lock runs the checks took 9.7 against 16.6 CPU-s at tt, N = 45 (7 checks), and 18.4 against 49.7 CPU-s at ss_cold, N = 50 (13 checks), with the same flag at every check, so the saving is 0.5 to 1.5% of a run and not 5%. It is kept, because its cost no longer grows with the length of the run. Both decks took the same 156,952 timepoints at tt, N = 45, and wrote the same wave.
 
 **The PFD reset deck's print step.** The model's PFD deck printed at 1 ps, which bounded its time step, and it cost 71 CPU-s at tt. At 5 ps it costs 15 CPU-s and the reset overlap moves from 303.03 to 303.15 ps. It now runs in every lock run, so the difference counted eleven times in CI.
