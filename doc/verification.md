@@ -1,12 +1,12 @@
 # Verification
 
-Every bench is a plain ngspice deck under benches/, run by `signoff` at the five corners of the locked limits (tt; ss at 1.62 V, -40 and 125 C; ff at 1.98 V, -40 and 125 C), with fixed-seed mismatch runs where a row asks for them. A Tcl script under scripts/ reads what the deck wrote and prints the figures. The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it simulates its extracted netlist (capacitance only), with the parallel units of its arrays merged by Magic (layout/lo_cp_extract.tcl). The other analog leaves are simulated from their xschem netlists, with the kit's junction areas and estimated wire loads.
+Most benches are plain ngspice decks under benches/, and the lock and model benches are command benches that run several decks and the model; all are run by `signoff` at the five corners of the locked limits (tt; ss at 1.62 V, -40 and 125 C; ff at 1.98 V, -40 and 125 C), with fixed-seed mismatch runs where a row asks for them. A Tcl script under scripts/ reads what the deck wrote and prints the figures. The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it simulates its extracted netlist (capacitance only), with the parallel units of its arrays merged by Magic (layout/lo_cp_extract.tcl). The other analog leaves are simulated from their xschem netlists, with the kit's junction areas and estimated wire loads.
 
 Stimulus and loads that several benches share are written once under spice/ and included by each of them: the 10 uA ibias source with its 10 MOhm (bench_bias.spice), the 100 fF LO loads (lo_loads.spice), the program pins set from .param n (program_bits.spice) and the 3 fF ring-node wires (lo_ring_wires.spice). The top level places the same ring wires, so the VCO on the vco, iq, startup and divchain benches is the one in the loop.
 
 | Bench | Circuit | Stimulus | Figures |
 |---|---|---|---|
-| lock | whole macro (spice/lo_pll.spice), logic in Icarus through d_cosim | reference from 50 Ohm with 0.5 ns edges, ibias 10 uA with 10 MOhm, rst_n low for 100 ns with vctrl charged to 0.8 V, 100 fF on each LO pin | lock_cycles, ripple_mv, pulse_ps, power_mw |
+| lock | the blocks of the macro, each alone, then the whole macro (spice/lo_pll.spice, logic in Icarus through d_cosim), then the SystemVerilog model (scripts/lock_bench.sh, a command bench) | block decks as for the model bench below, except .noise; the loop with the reference from 50 Ohm with 0.5 ns edges, ibias 10 uA with 10 MOhm, rst_n low for 100 ns with vctrl charged to 0.8 V, 100 fF on each LO pin; the model from the loop's own vctrl at release | lock_cycles, ripple_mv, pulse_ps, power_mw, lock_error_pct |
 | lock_zero | the lock deck, in signoff/lo_pll_powerup.toml | as lock, but rst_n low for 5 us with vctrl, the filter and dum at 0 V, N = 50; lo_preset charges the filter during reset | lock_cycles |
 | preset | lo_bias, lo_preset and lo_lpf, three copies | rst_n low for 5 us from an empty filter; rst_n low for 100 ns from 0.8 V; rst_n high with the preset's output swept from 0 V to vdd | preset_v, drift_mv, leak_na |
 | cp | lo_bias, lo_cp and lo_lpf, out forced over 0.5 to 1.1 V | up alone, then dn alone, steered to out | mismatch_pct, icp_ua |
@@ -16,15 +16,15 @@ Stimulus and loads that several benches share are written once under spice/ and 
 | iq | lo_bias, lo_vco, lo_lobuf | vctrl searched to give 450 MHz in each sample | error_deg |
 | startup | lo_bias, lo_vco, lo_lobuf | vdd ramped from 0 in 1 us; ring released from the alternate stalled state, both polarities, at vctrl = 0 and 0.5 V | bias_ns, vco_ns |
 | divchain | lo_bias, lo_vco, lo_lobuf, lo_presc, the logic, lo_pfd as load | vctrl held at 0 V for 400 ns, ramped to vdd over 1.5 us and held there, N = 41 and 50, under the lock deck's simulator settings | miscount |
-| model | the blocks of the macro, each alone, then the whole loop (scripts/model_bench.sh, a command bench); then the SystemVerilog model in Icarus | pump and filter DC and AC runs, eight mismatch seeds of the pump, the PFD with ref and fb rising together, the VCO in 0.05 V steps under the loop deck's settings, .noise of the pump, filter and VCO bias path, and the lock deck at N = 49; the model from the loop's own vctrl at release | lock_error_pct, spur_dbc, pn_100k_dbchz; fc, phase and gain margin of the sampled loop at N = 40 and 50 |
+| model | the blocks of the macro, each alone (scripts/model_bench.sh, a command bench); then the SystemVerilog model in Icarus | pump and filter DC and AC runs, eight mismatch seeds of the pump, the PFD with ref and fb rising together, the VCO in 0.05 V steps under the loop deck's settings, .noise of the pump, filter and VCO bias path; the model from 0.8 V at every N from 40 to 50 | sweep_misses, pn_100k_dbchz; fc, phase and gain margin of the sampled loop at N = 40 and 50 |
 | divider | rtl/lo_divider.sv in Icarus, once (scripts/divider_bench.sh) | benches/lo_divider_tb.sv: behind a behavioural 2/3 prescaler, every P from 0 to 31, all 1024 ordered changes of P at the edges of a division and inside it, 24 resets in mid-count, 200 random changes, each division checked against 32 + P with P taken at its start; benches/lo_divider_reset_tb.sv: every input starts unknown, then reset, P and the clock, with P stepped so that p0q and mod1 both move | failures, unknown_outputs |
-| flow | rtl/lo_divider.sv through the stock OpenROAD flow on sky130hd, once (flow/run.sh, flow/config.mk, flow/constraint.sdc) | fo at 250 MHz, 5% derate, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty; mod1 and p0q due one VCO period at the ss_hot ceiling (594 MHz) less 0.2 ns of prescaler setup after fo; then the routed design timed at half each corner's VCO ceiling with that corner's nearest Liberty | setup_slack_ns, hold_slack_ns, route_violations, half_ceiling_setup_slack_ns |
+| flow | rtl/lo_divider.sv through the stock OpenROAD flow on sky130hd, once (flow/run.sh, flow/config.mk, flow/constraint.sdc) | fo at 250 MHz, 5% derate, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty; mod1 and p0q due two VCO periods at the ss_hot ceiling (595 MHz) less 1.0 ns after fo, which the prescaler probe (benches/presc_probe.sp, `make presc-probe`) sets; then the routed design timed at half each corner's VCO ceiling with that corner's nearest Liberty | setup_slack_ns, hold_slack_ns, route_violations, half_ceiling_setup_slack_ns |
 
 ## Lock
 
 Reference cycle k is the window from half a period before the k-th rising edge of ref_in after release to half a period after it. A cycle is clean when up and dn each pulse exactly once in it and both pulses are under 1 ns. lock_cycles is the first cycle that starts ten clean cycles in a row over which the LO's mean frequency, from its first to its last rising zero crossing, is n x 10 MHz within 0.1%, and vctrl stays at least 0.1 V from both rails. Over those ten cycles, ripple_mv is the peak-to-peak of vctrl, pulse_ps the mean of the shorter pulse of each cycle (the reset pulse), and power_mw the mean supply current times vdd. A run whose vctrl is not at its start level within 10 mV fails, and so does a run with no lock. The lock bench checks 0.8 V at release, which also shows that 100 ns of reset, with lo_preset pulling the filter toward its own level, leaves the start where the row puts it. The lock_zero bench checks 0 V at time 0, since lo_preset moves vctrl during its 5 us of reset.
 
-The deck stops itself. It runs in steps of five reference cycles from cycle 15, runs the lock detector on what it has after each step, and ends once the detector has seen ten locked cycles, or after 100 cycles. The loop run uses device bypass, KLU, trtol 14 in place of the 1 that ngspice sets for circuits with XSPICE devices, and a 50 ps step bound, all from spice/loop_options.spice. The divchain deck reads the same file, so the prescaler and the logic are shown to count right under exactly these settings, from the VCO floor to its ceiling, at every corner. The other benches keep the defaults. The deck also writes ngspice's rusage to rusage.txt in its run folder.
+The deck stops itself. It runs in steps of five reference cycles from cycle 15, runs the lock detector on the tail of the wave after each step (from 12.5 periods before the previous check, so every ten-cycle window that the previous check could not finish is inside it), and ends once the detector has seen ten locked cycles, or after 90 cycles, since a window that starts after cycle 80 cannot meet the lock rows. The figures are then judged once on the whole wave. The loop run uses device bypass, KLU, trtol 14 in place of the 1 that ngspice sets for circuits with XSPICE devices, and a 50 ps step bound, all from spice/loop_options.spice. The divchain deck reads the same file, so the prescaler and the logic are shown to count right under exactly these settings, from the VCO floor to its ceiling, at every corner. The other benches keep the defaults. The deck also writes ngspice's rusage to rusage.txt in its run folder.
 
 trtol also moves the ring's simulated frequency. The table gives the divchain deck's VCO over its ramp at N = 41 against the same deck at trtol 1, in 100 ns windows over the whole run, from the floor through the ramp to the ceiling (scratch runs of `signoff sim signoff/lo_pll.toml divchain` with the trtol changed; trtol 7 from the CI run at commit 1c83d6b, except tt, a scratch run).
 
@@ -52,7 +52,9 @@ The measurement scripts have tcltest cases in tests/cases/ with known answers, w
 
 ## Model against the transistor loop
 
-The model bench runs the lock deck at N = 49 and the model from the same vctrl at release, and judges both with scripts/lock.tcl. lock_error_pct is abs(model - loop) / loop in lock cycles. Lock cycles are a sharp figure: the last pulses shrink below the test's 1 ns in a slow tail, so a small difference in phase moves the cycle at which they pass. The model matches the loop's first divisions closely only when both start from the same state, and two things differed at first. The loop's bias was still starting at release (doc/design_notes.md, "The lock deck starts from an operating point that is not one"), and the loop locked about 10 mV higher on vctrl than the vco bench's curve gives for the same frequency. We did not find the cause of that offset: the VCO deck under the loop deck's simulator settings, and with lo_presc in place of its 15 fF load, moved the curve by under 2 mV. The model bench therefore places the model's curve at the loop's own lock point (vco_offset_v in the parameter file, printed as vco_offset_mv), while Kvco, the pump currents, the filter and the reset pulse are the blocks' own. With that, at tt, N = 49, the per-cycle frequency and the phase error of the model follow the loop's within about 0.3 MHz and 0.6 ns over the first 35 cycles, and the lock cycles differ by 2 (23 and 21; 24 and 21 in the CI run at commit 88a9184, where the five corners differ by 1 to 3 cycles, 1.6 to 12.5%).
+Every run of the lock bench carries the model's comparison. It first runs the model's block decks at its corner (the extracted pump's currents with eight mismatch seeds, the PFD's reset pulse, the VCO curve under the loop deck's settings and the filter's impedance), writes the parameter file and compiles the model, so that a broken block stops the bench in seconds rather than after a loop run. It then runs the lock deck at the row's N, and the model from the loop's own vctrl at release, and judges both with scripts/lock.tcl. lock_error_pct is abs(model - loop) / loop in lock cycles, and no figure is printed unless the deck, the loop and the model all succeed. The row model_lock reads it at N = 50, the longer lock at every corner, and the project row model_lock_odd at the power run (tt, N = 45), the one loop run with odd P. The model bench runs the model alone from 0.8 V at every N from 40 to 50 and counts the values of N at which it does not lock at N x 10 MHz (row model_sweep).
+
+Lock cycles are a sharp figure: the last pulses shrink below the test's 1 ns in a slow tail, so a small difference in phase moves the cycle at which they pass. The model matches the loop's first divisions closely only when both start from the same state, and two things differed at first. The loop's bias was still starting at release (doc/design_notes.md, "The lock deck starts from an operating point that is not one"), and the loop locked about 10 mV higher on vctrl than the vco bench's curve gives for the same frequency. We did not find the cause of that offset: the VCO deck under the loop deck's simulator settings, and with lo_presc in place of its 15 fF load, moved the curve by under 2 mV. The lock bench therefore places the model's curve at the loop's own lock point (vco_offset_v in the parameter file, printed as vco_offset_mv), while Kvco, the pump currents, the filter and the reset pulse are the blocks' own. The offset comes from the run that the model is compared with, so the comparison is partly circular until its cause is found; the model bench, which runs no loop, uses no offset.
 
 The noise deck runs without KLU, which breaks .noise in ngspice. It also writes the real part of the filter's impedance from an AC run (filter_rez.txt), and the kit's res_high_po makes its thermal noise there: the .noise density at vctrl equals 4 k T Re(Z) within 1e-5 at 10 kHz, 100 kHz and 1 MHz at tt, ss_cold and ff_hot (scratch runs of the deck through `signoff sim`). The VCO part holds the V-to-I, its ceiling and floor paths, lo_bias, the mirrors to the stage currents and one stage's top and bottom devices, with the ring held in one static state; the ring transistors' own jitter is left out.
 
