@@ -355,10 +355,17 @@ def rows_table(configs, run):
             pending = {f"{config['name']}:spec:{name}", name}
             if pending & config["pending"]:
                 verdict += ", pending"
+            # a bench that no corner bears on runs once, and signoff files its
+            # figure under tt; its place is that single run, not the corner
+            bench = spec["figure"].split(".")[0]
+            once = any(entry.get("name") == bench and "no_corners" in entry for entry in config["limits"]["bench"])
             if values:
                 source = source_of(spec, values, config["folder"])
                 low = extreme(values, min)
                 high = extreme(values, max)
+                if once:
+                    low = low.replace(" (tt)", " (one run)")
+                    high = high.replace(" (tt)", " (one run)")
                 middle = typical(values, corner_names)
             else:
                 source = "model" if spec["figure"].startswith("model.") else ""
@@ -549,8 +556,10 @@ def main():
 
     pll = configs[0]
     corners = [corner["name"] for corner in pll["limits"]["corner"]]
+    # the locked files may list the same corners in another order
+    same = sorted(tuple(sorted(corner.items())) for corner in pll["limits"]["corner"])
     for config in configs[1:]:
-        if [corner["name"] for corner in config["limits"]["corner"]] != corners:
+        if sorted(tuple(sorted(corner.items())) for corner in config["limits"]["corner"]) != same:
             raise DatasheetError(f"{config['path']} has other corners than {pll['path']}")
 
     import matplotlib

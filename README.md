@@ -57,7 +57,8 @@ The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) 
     make lock-zero # lock from 0 V after a 5 us reset, N = 50, every corner (lo_preset charging the filter)
     make layout    # the drawn pump core, build/lo_cp.gds, and its netlist with parallel units merged
     make test      # tcltest cases, then signoff run on every configuration in signoff/
-                   # (lo_pll_powerup first, on two cores, beside the others on every core)
+                   # (lo_pll on every core; lo_pll_powerup, then lo_cp, beside it on two)
+    make presc-probe # the prescaler's sampling edge at the VCO ceiling, ss_cold and ff_cold, outside CI
     make crossed   # block benches at eight crossed corners, outside CI (doc/verification.md)
     make datasheet # doc/datasheet.md and its plots from the last whole run in build/signoff
 
@@ -72,8 +73,8 @@ The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) 
 | spice/ | hand-written top level (lo_pll.spice), the d_cosim wrapper of the divider logic, the wire loads between the blocks, and the bias, loads, program pins and ring wires that the benches share |
 | rtl/ | divider logic and its d_cosim wrapper, SystemVerilog |
 | model/ | real-number SystemVerilog model of the macro, its testbench and an example parameter file |
-| benches/ | ngspice decks, one a bench |
-| scripts/ | Tcl measurements that the benches run after ngspice, the model bench and its loop arithmetic, and the datasheet generator |
+| benches/ | ngspice decks, one a bench or a block deck of the lock and model benches, and the divider logic's testbenches |
+| scripts/ | Tcl measurements that the benches run after ngspice, the lock and model command benches with their shared deck runner, the model's parameters and loop arithmetic, and the datasheet generator |
 | tests/cases/ | tcltest cases of those measurements |
 | tests/faults/ | planted faults, one patch each |
 | signoff/ | sign-off configurations (lo_pll, lo_pll_powerup, lo_cp), the locked limits, the pending list, and the crossed-corner configuration below crossed/ |
