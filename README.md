@@ -16,40 +16,63 @@ doc/design.md describes each block and the loop, doc/design_review.rst the revie
 
 ## Results
 
-doc/datasheet.md gives every row of the specification with its least, typical and greatest figure over the corners, the limit and the source of each figure (model, schematic or extracted layout), with the main curves, all from the CI run below (`make datasheet` rebuilds it from a run). The table here is the short form, from the same run: `.ci/run` at commit 88a9184 (2026-12-21), which ran `signoff run` on signoff/lo_pll.toml, signoff/lo_pll_powerup.toml and signoff/lo_cp.toml. The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it simulates its extracted netlist (capacitance only, parallel units merged by Magic); those rows are marked "extracted". Every other block is simulated from its schematic with estimated wire loads. The divider logic runs in Icarus through d_cosim in every loop run.
+doc/datasheet.md gives every row of the specification with its least, typical and greatest figure over the corners, the limit and the source of each figure (model, schematic or extracted layout), with the main curves, all from the CI run below (`make datasheet` rebuilds it from a run). The table here is the short form, from the same run: `.ci/run` at commit 2db4613 on a clean clone (2026-12-21), which ran `signoff run` on signoff/lo_pll.toml, signoff/lo_pll_powerup.toml and signoff/lo_cp.toml and ended SIGNOFF PASS for all three. The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it simulates its extracted netlist (capacitance only, parallel units merged by Magic); those rows are marked "extracted". Every other block is simulated from its schematic with estimated wire loads. The divider logic runs in Icarus through d_cosim in every loop run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Lock from 0.8 V, N = 40 / 50 (cycles), extracted | at most 80 | 45 / 31 | 40 / 56 | 11 / 62 | 43 / 34 | 35 / 29 |
-| Ripple at lock, N = 40 / 50 (mV), extracted | at most 3 | 1.90 / 1.68 | 1.53 / 1.39 | 2.06 / 1.31 | 2.02 / 2.08 | 2.19 / 2.12 |
-| Power at 450 MHz (mW), extracted | at most 10 | 4.30 | | | | |
-| Lock from 0 V after a 5 us reset, N = 50 (cycles, project row), extracted | at most 80 | 19 | 56 | 61 | 32 | 31 |
-| Model lock time against the transistor loop, N = 49 (%) | at most 25 | 12.5 | 1.69 | 1.61 | 2.86 | 6.67 |
-| Transistor loop and model, N = 49 (cycles) | | 24, 21 | 59, 60 | 62, 61 | 35, 36 | 30, 32 |
-| Reference spur, model with the loop's ripple (dBc, stretch) | at most -50 | -36.7 | -44.5 | -39.9 | -34.6 | -30.3 |
-| In-band phase noise at 100 kHz, estimate (dBc/Hz, stretch) | at most -90 | -75.4 | -74.3 | -74.5 | -76.2 | -76.7 |
-| Sampled loop at N = 40 / 50: phase margin (deg) | | 58.4 / 60.2 | 59.5 / 60.9 | 57.1 / 60.1 | 59.6 / 59.8 | 57.8 / 58.8 |
-| Sampled loop at N = 40 / 50: gain margin (dB) | | 17.3 / 19.4 | 21.8 / 27.6 | 18.8 / 21.5 | 17.0 / 17.8 | 14.2 / 15.4 |
+| Lock from 0.8 V, N = 40 / 50 (cycles), extracted | at most 80 | 46 / 33 | 38 / 55 | 13 / 62 | 43 / 34 | 36 / 29 |
+| Ripple at lock, N = 40 / 50 (mV), extracted | at most 3 | 1.69 / 1.57 | 1.53 / 1.41 | 1.56 / 1.44 | 1.91 / 2.01 | 2.09 / 2.18 |
+| Power at 450 MHz (mW), extracted | at most 10 | 4.09 | | | | |
+| Lock from 0 V after a 5 us reset, N = 50 (cycles, project row), extracted | at most 80 | 19 (older tree) | 56 | 61 | 32 (older tree) | 31 (older tree) |
+| Model lock time against the transistor loop, N = 50 (%) | at most 25 | 6.06 | 1.82 | 0.00 | 5.88 | 3.45 |
+| Transistor loop and model, N = 50 (cycles) | | 33, 31 | 55, 56 | 62, 62 | 34, 36 | 29, 30 |
+| The same at N = 40 (%; cycles), not a row | | 4.35; 46, 48 | 21.05; 38, 46 | 46.15; 13, 19 | 2.33; 43, 44 | 2.78; 36, 37 |
+| Model lock time at N = 45, the power run (%, project row) | at most 25 | 11.43 (35, 39 cycles) | | | | |
+| Model alone, N = 40 to 50: values of N with no lock at N x 10 MHz (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| Reference spur (dBc, stretch) | at most -50 | not built (signoff/pending) | | | | |
+| In-band phase noise at 100 kHz, N = 50, estimate (dBc/Hz, stretch) | at most -90 | -75.2 | -73.9 | -74.3 | -76.0 | -76.5 |
+| Sampled loop at N = 40 / 50: phase margin (deg) | | 58.4 / 60.2 | 59.4 / 61.0 | 57.0 / 60.3 | 59.5 / 59.8 | 57.7 / 58.8 |
+| Sampled loop at N = 40 / 50: gain margin (dB) | | 17.3 / 19.4 | 21.7 / 27.4 | 18.8 / 21.7 | 17.0 / 17.8 | 14.1 / 15.5 |
 | Up/down mismatch, pump core alone (%), extracted | within 3 | -0.14 | -0.14 | -0.13 | -0.18 | -0.17 |
 | Up/down mismatch, 3 sigma of 30 samples (%), extracted | within 6 | -3.74 to 2.98 | | | | |
 | Buffer phase margin (deg), extracted | at least 60 | 83.5 | 84.9 | 83.5 | 83.5 | 81.7 |
 | VCO at vctrl = 0.5 V (MHz) | at most 400 | 246.9 | 232.2 | 235.7 | 320.0 | 271.3 |
-| VCO at vctrl = 1.1 V (MHz) | at least 500 | 776.6 | 566.3 | 660.0 | 874.1 | 991.6 |
-| I/Q error, 3 sigma of 30 samples (deg) | within 4 | -1.45 to 1.05 | | | | |
-| Bias and VCO start-up, worst of -40 and 125 C (ns) | at most 1000 | 532.6, 821.7 | 639.5, 820.0 | 639.5, 820.0 | 446.0, 822.5 | 446.0, 822.5 |
+| VCO at vctrl = 1.1 V (MHz) | at least 500 | 776.6 | 566.3 | 660.0 | 874.1 | 991.7 |
+| I/Q error, 3 sigma of 30 samples (deg) | within 4 | -1.37 to 1.07 | | | | |
+| Bias and VCO start-up, worst of -40 and 125 C (ns) | at most 1000 | 532.6, 822.7 | 639.6, 819.9 | 639.6, 819.9 | 446.1, 821.3 | 446.1, 821.3 |
 | Preset level after 5 us from 0 V (V, project row) | 0.7 to 0.95 | 0.821 | 0.788 | 0.809 | 0.781 | 0.821 |
 | Divider miscount, vctrl ramped 0 V to vdd, N = 41 and 50 (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
-| Divider logic bench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | | | |
-| Divider logic flow: setup slack (slow), hold slack (fast), violations | at least 0, at least 0, 0 | 0.154 ns, 0.119 ns, 0 | | | | |
-| Divider logic at half the VCO ceiling, worst setup slack (ns, project row) | at least 0 | -0.447 at ss_cold, not met (signoff/pending) | | | | |
+| Divider logic bench failures, unknown outputs after reset (Icarus, one run) | 0, 0 | 0, 0 | | | | |
+| Divider logic flow: setup slack (slow), hold slack (fast), violations (one run) | at least 0, at least 0, 0 | 1.000 ns, 0.144 ns, 0 | | | | |
+| Divider logic at half the VCO ceiling, setup slack at each corner's Liberty (ns, project row, one run) | at least 0 | 0.761 | 0.995 | 0.288 | 0.840 | 0.501 |
 | lo_cp DRC errors (KLayout, Magic), LVS | 0, match | 0, 0, match | | | | |
 | Planted faults (vco_low, divider_pbit; replica_width, missing_via) | caught | all four caught | | | | |
 
-Mismatch runs are at tt only. The ss and ff start-up columns hold the same figures because the temperature sweep (`at = {temp = [-40, 125]}`) sets the temperature of both. The lock deck now starts the bias near its level (doc/design_notes.md, "The lock deck starts from an operating point that is not one"), so vctrl at release is within 2.5 mV of 0.8 V at every corner (0.7975 to 0.8008 V), and the lock figures moved from the previous CI's by up to 4 cycles. The lock from 0 V is a project row (signoff/lo_pll_powerup.toml) that CI runs at ss_hot and ss_cold, where N = 50 locks highest above the preset level and settles slowest. Its figures at tt and ff_hot are from `signoff sim signoff/lo_pll_powerup.toml lock_zero` at those corners, as `make lock-zero` runs it, on the circuits and settings of commit ce9c5a8, and at ff_cold from the same command on the tree of commit aaaab34 (the same loop); these runs predate the bias start in the lock deck, which the lock_zero bench shares, and were not run again. The divider logic figures are from its Icarus bench and the stock OpenROAD flow (flow/run.sh), which run once.
+Mismatch runs are at tt only. The ss and ff start-up columns hold the same figures because the temperature sweep (`at = {temp = [-40, 125]}`) sets the temperature of both. vctrl at release is within 2.5 mV of 0.8 V at every corner (0.7976 to 0.8009 V). The lock from 0 V is a project row (signoff/lo_pll_powerup.toml) that CI runs at ss_hot and ss_cold, where N = 50 locks highest above the preset level and settles slowest. Its figures at tt, ff_hot and ff_cold are not from this run: they come from `signoff sim signoff/lo_pll_powerup.toml lock_zero` at those corners, as `make lock-zero` runs it, on the trees of commits ce9c5a8 (tt, ff_hot) and aaaab34 (ff_cold), before the bias start in the lock deck and before the spare LO buffer stages were dropped, and were not run again. The divider logic figures are from its Icarus bench and the stock OpenROAD flow (flow/run.sh), which run once; the half-ceiling figure of the row is the least of the five, at ss_cold.
 
-The model rows come from the model bench (scripts/model_bench.sh), which simulates the blocks at each corner, runs the transistor loop at N = 49 and then the SystemVerilog model (model/) from the loop's own start, and judges both with the lock bench's detector (doc/design.md, "PLL model"). The reference spur and the in-band phase noise are stretch rows, printed and unmet; they stand in signoff/pending with their figures. The phase noise is an estimate from .noise, since ngspice has no periodic noise analysis. doc/verification.md has the block benches at eight crossed corners (`make crossed`) and the planted faults.
+Every run of the lock bench (scripts/lock_bench.sh) first runs the model's block decks at its corner, then the transistor loop, then the SystemVerilog model (model/) from the loop's own start, and judges both with the same detector (doc/verification.md, "Model against the transistor loop"). The row model_lock reads N = 50, the longer lock at every corner. At N = 40, where ss_cold locks in 13 cycles, the model differs by 6 cycles there (46%) and by 8 at ss_hot (21%); no row reads N = 40. The model's curve is still placed at the loop's own lock point (vco_offset_v, 4.9 to 19.4 mV), so the comparison is partly circular until the cause of that offset is found. The model bench (scripts/model_bench.sh) runs no loop: it gives the phase noise estimate at the curve's lock point for N = 50, the sampled loop's margins and the model alone at every N from 40 to 50. The reference spur came from the model bench's own loop run, over its first ten locked cycles, and is not built now that the bench runs no loop; it stands in signoff/pending with the in-band phase noise, which is printed and unmet. The phase noise is an estimate from .noise, since ngspice has no periodic noise analysis. doc/verification.md has the block benches at eight crossed corners (`make crossed`) and the planted faults.
 
-The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME) at commit 88a9184 took 7653 s (128 minutes) of wall time and 692 core-minutes of CPU (user and system time of every process it ran) on this 8-core machine, with nothing else running. It ended SIGNOFF PASS for lo_cp and lo_pll_powerup and SIGNOFF OPEN for lo_pll, whose only failing row, flow_half_ceiling, stands in signoff/pending. The loop runs are most of it: the eleven lock runs took 299 minutes (9 to 54 each; 51 and 54 at ff_cold), the model bench's five loop runs 139 (16 at tt to 48 at ff_cold) and the two lock_zero runs 94. At ff_cold each timepoint takes about three times the Newton iterations of the other corners (doc/design_notes.md). That run missed the two hours because of how it was scheduled: lo_pll ran on six cores while the two lock_zero runs held the other two for their 51 minutes, after which those two stood idle, and the model bench's ff_cold run, 48 minutes, started only at the 79th minute. The Makefile now gives lo_pll every core beside the power-up runs, which moves no figure; the whole of CI was not run again with it to its end. signoff starts the runs in the order of the rows, so the model bench's runs still start after the lock runs (seen in a later CI run, which ran ten loop runs at once from the start). 692 core-minutes on eight cores come to about 87 minutes at best. This misses the 60 minutes and 300 core-minutes aimed for, and a 2-core machine would need over five hours.
+## CI time
+
+CI needs a machine with eight cores: the specification's eleven loop runs alone take about 300 core-minutes. The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME, CI=true) at commit 2db4613 took 4549 s (76 minutes) of wall time and 533 core-minutes of CPU (user and system time of every process it ran, from /usr/bin/time) on this 8-core machine, with nothing else running. The previous CI, at commit 88a9184, took 7653 s and 692 core-minutes. `make signoff` runs lo_pll on every core, and beside it, on two cores of their own, the two lock_zero runs and then lo_cp.
+
+| Part | Runs | Core-minutes |
+|---|---|---|
+| lock bench: the loop | 11 | 261 |
+| lock bench: its block decks | 11 | 37 |
+| lock_zero | 2 | at least 79 |
+| divchain | 10 | 65 |
+| startup | 10 | 17 |
+| iq, 30 samples and the five corners | 35 | 15 |
+| model bench | 5 | 13 |
+| vco | 5 | 8 |
+| faults (vco_low at five corners; divider_pbit; replica_width and missing_via on lo_cp) | | 8 |
+| cp, buffer, preset | | 5 |
+| lo_cp: DRC, LVS, extraction, cp | | 2 |
+| divider bench and OpenROAD flow | 2 | 2 |
+| build, tcltest cases and the rest | | 20 |
+
+The lock bench's two rows are ngspice's own CPU, which each run prints. The other parts come from sampling every process's CPU every 5 s, which started 8 minutes into the run and misses processes shorter than 5 s, so the lock_zero runs, which had run from the start, read low, and the rest is the difference from the total. The loops took 9 to 45 CPU-minutes each (ss_cold at N = 40 the least, ff_cold at N = 40 the most), and their block decks 2 to 5. The run misses the 60 minutes aimed for because of the two ff_cold lock runs: they started first but, sharing eight cores with up to nine other runs, took about an hour of wall time, after which the divchain runs and the faults took the last 15 minutes. ff_cold still takes 2.5 times the Newton iterations per timepoint of tt (doc/design_notes.md, "ff_cold took three times the solver work of tt"). 533 core-minutes on eight cores come to 67 minutes at best, so the 60-minute aim also needs fewer core-minutes, not only better packing.
 
 ## Use
 
