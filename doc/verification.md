@@ -60,7 +60,7 @@ The noise deck runs without KLU, which breaks .noise in ngspice. It also writes 
 
 ## Planted faults
 
-Each planted fault is a patch under tests/faults/ that signoff applies to a copy, after which the row named in its [[fault]] entry must fail. The figures are from the CI run at commit 88a9184, where all four were caught.
+Each planted fault is a patch under tests/faults/ that signoff applies to a copy, after which the row named in its [[fault]] entry must fail. The figures are from the CI run at commit 2db4613, where all four were caught, with the same figures as in the CI run at commit 88a9184.
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
