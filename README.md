@@ -56,6 +56,8 @@ Every run of the lock bench (scripts/lock_bench.sh) first runs the model's block
 
 CI needs a machine with eight cores: the specification's eleven loop runs alone take about 300 core-minutes. The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME, CI=true) at commit 2db4613 took 4549 s (76 minutes) of wall time and 533 core-minutes of CPU (user and system time of every process it ran, from /usr/bin/time) on this 8-core machine, with nothing else running. The previous CI, at commit 88a9184, took 7653 s and 692 core-minutes. `make signoff` runs lo_pll on every core, and beside it, on two cores of their own, the two lock_zero runs and then lo_cp.
 
+A second `.ci/run` on a clean clone of commit 4ff3cf7, which differs from 2db4613 only in documents, the datasheet generator, a comment and the wording of signoff/pending, ended SIGNOFF PASS for all three configurations in 3836 s (64 minutes) and 461 core-minutes, with the same machine otherwise idle. The loop figures of the two runs are not identical although the circuits and decks are: lock cycles moved by up to 2 (ss_cold, N = 50: 62 and 64; tt, N = 50: 33 and 32), ripple by up to 0.13 mV, model_lock read 0 to 6.9% and model_lock_odd 8.33%, and lock_from_zero 56 and 60 at ss_hot and ss_cold. The cause of this spread from run to run was not looked into; every figure stayed within its row. The split below is from the first run.
+
 | Part | Runs | Core-minutes |
 |---|---|---|
 | lock bench: the loop | 11 | 261 |
