@@ -97,3 +97,5 @@ A 20 ps step bound brings ff_cold to 5.6 iterations per timepoint and halves its
 **The incremental lock check saved less than expected.** The lock deck's stopping check used to write and reread the whole wave every five reference cycles, which a scratch measurement had put at about 5% of a run. It now reads only the wave from 12.5 reference periods before the previous check, since any ten-cycle window that the previous check could not finish lies inside that tail. The tail's first cycle can be cut, which can hide a stray PFD pulse, so the check counts only cycles that start half a period after the tail's first sample (a tcltest case shows a false lock without this guard). On the saved waves of two lock runs the checks took 9.7 against 16.6 CPU-s at tt, N = 45 (7 checks), and 18.4 against 49.7 CPU-s at ss_cold, N = 50 (13 checks), with the same flag at every check, so the saving is 0.5 to 1.5% of a run and not 5%. It is kept, because its cost no longer grows with the length of the run. Both decks took the same 156,952 timepoints at tt, N = 45, and wrote the same wave.
 
 **The PFD reset deck's print step.** The model's PFD deck printed at 1 ps, which bounded its time step, and it cost 71 CPU-s at tt. At 5 ps it costs 15 CPU-s and the reset overlap moves from 303.03 to 303.15 ps. It now runs in every lock run, so the difference counted eleven times in CI.
+
+**Loop figures spread from run to run (open).** Two CI runs on clean clones of commits that differ only in documents (2db4613 and 4ff3cf7) gave different loop figures from the same circuits and decks: lock cycles moved by up to 2 (ss_cold, N = 50: 62 and 64), ripple by up to 0.13 mV, model_lock from 0 to 6.9% against 0 to 6.06%, and lock_from_zero at ss_cold from 61 to 60. Every figure stayed within its row. The cause was not looked into; the timing of d_cosim's events against ngspice's steps under load is one candidate. Since lock_cycles is a sharp figure, margins of a cycle or two are not resolved by one run.
