@@ -48,14 +48,19 @@ signoff: all
 	@for config in $(MAIN) $(SIDE); do test -f $$config || { echo "no $$config"; exit 1; }; done
 	@test -z "$(OTHERS)" || { echo "configurations not scheduled: $(OTHERS)"; exit 1; }
 	@status=0; \
+	$(if $(WITH_UNIT),tclsh tests/all.tcl > $(BUILD)/unit.log 2>&1 & unit=$$!;) \
 	( side=0; for config in $(SIDE); do signoff run -j 2 $$config || side=1; done; exit $$side ) \
 	  > $(BUILD)/signoff_side.log 2>&1 & side=$$!; \
 	signoff run -j $(CORES) $(MAIN) || status=1; \
+	$(if $(WITH_UNIT),wait $$unit || status=1; cat $(BUILD)/unit.log;) \
 	wait $$side || status=1; \
 	cat $(BUILD)/signoff_side.log; \
 	exit $$status
 
-test: unit signoff
+# the tcltest cases run beside the sign-off, and their report comes before
+# the side configurations' verdicts
+test: all
+	@$(MAKE) --no-print-directory signoff WITH_UNIT=1
 
 # doc/datasheet.md and its plots from the last whole run in build/signoff;
 # name the run, e.g. make datasheet RUN="CI run at commit abc1234".

@@ -271,3 +271,15 @@ followed it; T2 to T6 are still open and have no row yet.
        command benches.
      - mismatch_sigma_pct in the parameter file of every lock and model
        run
+   * - T13
+     - The README's lock-from-0 V cells at tt, ff_hot and ff_cold came
+       from older trees, and the datasheet labelled the half-ceiling
+       slack of -0.447 ns "(tt)" though it was ss_cold's.
+     - figures not from the named run
+     - CI runs the lock from 0 V at ss_hot and ss_cold only, so the
+       other three cells carry "(older tree)" and the commits that made
+       them. The datasheet marks a figure from a bench that runs once
+       "(one run)", and the README's half-ceiling row gives the slack at
+       every corner's Liberty, the least of which (ss_cold) is the row's.
+     - README and datasheet tables from one CI run, each other cell
+       marked with its run

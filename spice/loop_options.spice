@@ -13,6 +13,7 @@
 * step bound, as the print step of tran; 100 ps gave the same run at tt,
 * N = 50, so the bound does not set the step
 .csparam loopstep = 50p
+.csparam loopvdd = {vdd}
 
 .control
 * ngspice tightens trtol to 1 for the whole circuit when it holds XSPICE
@@ -20,4 +21,16 @@
 * follows the same lock within a cycle; against trtol 1 the ring's frequency
 * is off by 1.1% at most at either (doc/verification.md).
 set xtrtol=14
+
+* At ff_cold the LO buffers' edges are far faster than 50 ps, and a step
+* taken across one often fails to converge and is cut. A 20 ps bound there
+* halves the Newton iterations of a loop run (doc/design_notes.md); at the
+* other corners it only adds timepoints.
+if $?temp
+  if $temp < 0
+    if loopvdd > 1.9
+      let loopstep = 20p
+    end
+  end
+end
 .endc

@@ -92,7 +92,19 @@ The same state also cost the loop its first correction. Comparing the model with
 
 The output inverters of the three unused taps (16/8 um into 2 fF) were the worst of these, and nothing read them, so they were dropped. The first two inverters stay on every tap, so that every ring node carries the same load. This cut the window's CPU by 17% at ff_cold and 11% at tt and saves 121 uA of buffer current at tt and 450 MHz, and no vco, iq, startup or divchain figure moved by more than 0.1 MHz, 0.004 degrees or 2.4 ns (the benches at the five corners on the tree before and after). The rest of the excess sits in the second inverters (8/4 um), which drive little more than their wire; the I/Q output stages into 100 fF are not part of it, since without them ff_cold rose to 15.4 iterations per timepoint. Turning the unused taps' second inverters into gate-only loads gave 11.4 in place of 12.5 and was not worth the circuit change. ff_cold still takes 2.5 times tt's iterations per timepoint, against the aim of 1.5.
 
-A 20 ps step bound brings ff_cold to 5.6 iterations per timepoint and halves its window's CPU, but it slows tt (100.7 s against 71 to 92 s), and ngspice gave no way here to set the bound by corner from the deck's own parameters (a `.csparam` on the temperature does not parse), so the bound stays at 50 ps. `.options abstol=1e-10` took 0.98 of the CPU at tt and ff_cold on decks started together (the 0.93 first seen came from single runs, whose CPU varied from 0.83 to 1.24 of each other), so it was not taken.
+A 20 ps step bound brings ff_cold to 5.4 iterations per timepoint. At first it was not kept, because it slows tt (100.7 s against 71 to 92 s on the 400 ns window) and a `.csparam` on the temperature does not parse, so the deck seemed to have no way to set the bound by corner. ngspice does hold the value of the `.temp` line as the control variable `temp`, so spice/loop_options.spice now sets 20 ps where `temp` is below 0 and vdd above 1.9 V (ff_cold) and keeps 50 ps everywhere else. On the lock deck's first 500 ns at ff_cold, N = 45 (scratch copies of the deck with signoff's header, one thread each), the bound gave these counts, which repeat exactly from run to run:
+
+| Step bound | Newton iterations | Timepoints (rejected) | CPU (s), decks started together |
+|---|---|---|---|
+| 50 ps | 297,849 | 23,746 (5,124) | 178 (pair) |
+| 40 ps | 253,260 | 23,207 (4,130) | 207 (four) |
+| 30 ps | 184,600 | 23,192 (2,986) | 154 (four) |
+| 25 ps | 175,683 | 25,223 (2,382) | 159 (four) |
+| 20 ps | 154,086 | 28,416 (1,725) | 131 (pair), 150 (four) |
+
+The iterations halve, but the CPU falls to 0.74 and not 0.5, since a fifth more timepoints are taken and each costs its factoring and truncation control. The 20 ps deck took 131 s beside one other deck and 150 s beside three (the machine was shared with other runs as well), so CPU ratios here compare decks started together only. The divchain deck, which proves the prescaler under these settings, counted right at ff_cold with the bound (`signoff sim signoff/lo_pll.toml divchain --corner ff_cold --at n=41,50`, 0 miscounts at both); the other corners run as before. `.options method=gear` took 1.4 times the CPU of the trapezoidal rule at tt (125,220 against 78,314 iterations) and was not taken, and with `bypass=0` the operating point failed altogether. `.options abstol=1e-10` took 0.98 of the CPU at tt and ff_cold on decks started together (the 0.93 first seen came from single runs, whose CPU varied from 0.83 to 1.24 of each other), so it was not taken.
+
+**An idle PFD costs a third of every loop run.** The same 500 ns window at tt, N = 45, with lo_pfd replaced by four resistors that hold up and dn low and upb and dnb high, took 70 s of CPU against 107 s for the deck as it is (decks started together), with 82,863 against 78,314 Newton iterations, 1125 against 1689 circuit equations and 53.6 against 82.5 s of device load. lo_pfd's 104 transistors are 35% of the loop's 294, and they take about that share of each iteration although they switch only twice a reference period while the ring and the prescaler switch on every VCO edge. The cost of a loop run follows the transistor count, busy or idle. A PFD with fewer transistors (its two flip-flops are six-NAND gates with 3-input NANDs, 30 transistors each) is the largest cut of CI time left, and it has not been tried.
 
 **The incremental lock check saved less than expected.** The lock deck's stopping check used to write and reread the whole wave every five reference cycles, which a scratch measurement had put at about 5% of a run. It now reads only the wave from 12.5 reference periods before the previous check, since any ten-cycle window that the previous check could not finish lies inside that tail. The tail's first cycle can be cut, which can hide a stray PFD pulse, so the check counts only cycles that start half a period after the tail's first sample (a tcltest case shows a false lock without this guard). On the saved waves of two lock runs the checks took 9.7 against 16.6 CPU-s at tt, N = 45 (7 checks), and 18.4 against 49.7 CPU-s at ss_cold, N = 50 (13 checks), with the same flag at every check, so the saving is 0.5 to 1.5% of a run and not 5%. It is kept, because its cost no longer grows with the length of the run. Both decks took the same 156,952 timepoints at tt, N = 45, and wrote the same wave.
 
