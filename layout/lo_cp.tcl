@@ -6,7 +6,17 @@ snap internal
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build]
 set scratch [file join $build lo_cp_cells]
+
+# Magic's load reads a lo_cp.mag from the working folder into the drawn cell,
+# so a stray one stops the build instead of reaching the GDS.
+foreach folder [list [pwd] $scratch] {
+    if {[file exists [file join $folder lo_cp.mag]]} {
+        error "lo_cp: stray [file join $folder lo_cp.mag], remove it"
+    }
+}
+file delete -force $scratch
 file mkdir $scratch
+cd $scratch
 
 # Coordinates are Magic internal units, 200 to the micron
 proc um {value} {
@@ -18,12 +28,13 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via1, 0.26 um square, on metal1 and metal2 pads 0.03 um longer in y so
+# via1 stack of n cuts in y, on metal1 and metal2 pads 0.03 um longer in y so
 # that either wire direction gives the enclosure on two opposite sides
-proc via {x y} {
-    rect metal1 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-    rect metal2 [expr {$x - 26}] [expr {$y - 32}] [expr {$x + 26}] [expr {$y + 32}]
-    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+proc via {x y {n 1}} {
+    set h [expr {26 + ($n - 1) * 32}]
+    rect metal1 [expr {$x - 26}] [expr {$y - $h - 6}] [expr {$x + 26}] [expr {$y + $h + 6}]
+    rect metal2 [expr {$x - 26}] [expr {$y - $h - 6}] [expr {$x + 26}] [expr {$y + $h + 6}]
+    rect via1 [expr {$x - 26}] [expr {$y - $h}] [expr {$x + 26}] [expr {$y + $h}]
 }
 
 # Device cells
@@ -35,11 +46,11 @@ set generator {
     nnat sky130_fd_pr__nfet_03v3_nvt
 }
 
-# Each cell is drawn once and its .mag read back for the contact positions.
+# Each cell is drawn once and its .mag read back for its contact positions.
 # Short gates take their poly contacts alternately top and bottom, so those
 # cells keep the left guard ring free of metal1 for the gate's own wire.
 proc cell {kind w l nf} {
-    global generator scratch cellOf shapeOf
+    global generator cellOf shapeOf
     set key [list $kind $w $l $nf]
     if {[info exists cellOf($key)]} {
         return $cellOf($key)
@@ -50,11 +61,8 @@ proc cell {kind w l nf} {
     dict set parameters l $l
     dict set parameters nf $nf
     dict set parameters botc 0
-    dict set parameters viagl 100
+    dict set parameters viagl [expr {$l < 0.3 && $nf > 1 ? 0 : 100}]
     dict set parameters viagr 100
-    if {$l < 0.3 && $nf > 1} {
-        dict set parameters viagl 0
-    }
     load lo_cp
     box values 0 0 0 0
     magic::gencell sky130::$device probe {*}$parameters
@@ -62,61 +70,34 @@ proc cell {kind w l nf} {
     select cell probe
     delete
     load $name
-    set here [pwd]
-    cd $scratch
     save $name
-    cd $here
     load lo_cp
 
-    set layers {}
-    set layer ""
-    set channel [open [file join $scratch $name.mag]]
+    set shape [dict create strips {} ring {} top {} bottom {}]
+    set channel [open $name.mag]
     foreach line [split [read $channel] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+        regexp {^<< (\S+) >>} $line -> layer
+        if {[regexp {^string FIXED_BBOX (.*)} $line -> box]} {
+            dict set shape bbox $box
+        }
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             continue
         }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
-        }
-        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict set layers bbox [list $x1 $y1 $x2 $y2]
+        set middle [expr {($x1 + $x2) / 2}]
+        switch -glob $layer {
+            *diffc {dict lappend shape strips [list $middle $y1]}
+            *subdiffcont {
+                if {$y2 - $y1 > $x2 - $x1} {dict lappend shape ring [list $middle $y1]}
+            }
+            polycont {dict lappend shape [expr {$y1 > 0 ? "top" : "bottom"}] [list $x1 $y1 $x2 $y2]}
         }
     }
     close $channel
-
-    set strips {}
-    set ring {}
-    set top {}
-    set bottom {}
-    foreach {layer boxes} $layers {
-        foreach shape $boxes {
-            lassign $shape x1 y1 x2 y2
-            switch -glob $layer {
-                *diffc {
-                    lappend strips [list [expr {($x1 + $x2) / 2}] $y1 $y2]
-                }
-                *subdiffcont {
-                    if {$y2 - $y1 > $x2 - $x1} {
-                        lappend ring [list [expr {($x1 + $x2) / 2}] $y1 $y2]
-                    }
-                }
-                polycont {
-                    if {$y1 > 0} {
-                        lappend top $shape
-                    } else {
-                        lappend bottom $shape
-                    }
-                }
-            }
-        }
+    foreach part {strips ring top bottom} {
+        dict set shape $part [lsort -integer -index 0 [dict get $shape $part]]
     }
-    set split [expr {[llength $bottom] > 0}]
-    if {$split != ($l < 0.3 && $nf > 1)} {
-        error "lo_cp: $name has gate contacts where they were not expected"
-    }
-    set shapeOf($name) [dict create bbox [dict get $layers bbox] split $split \
-        strips [lsort -integer -index 0 $strips] ring [lsort -integer -index 0 $ring] \
-        top [lsort -integer -index 0 $top] bottom [lsort -integer -index 0 $bottom]]
+    dict set shape split [expr {[llength [dict get $shape bottom]] > 0}]
+    set shapeOf($name) $shape
     set cellOf($key) $name
     return $name
 }
@@ -142,33 +123,34 @@ foreach slot {U R U U U R U B U R U U U R U} {
 }
 lappend row(1) [dummy n 20 2 vss]
 
-# Down switches mirrored about their cascode, buffer mirror, bias
-set row(2) {
-    {mbn_ref n 5 0.5 1 vbn_b vbn_b vss vss}
-    {mtn n 20 0.5 5 tail_n vbn_b vss vss}
-    {mbot_a n 20 0.5 5 fb_a mid_a vss vss}
-    {mcb_a n 28 0.5 4 mid_a vcn fb_a vss}
-    {mcb_b/m n 28 0.5 4 dum vcn fb_b vss}
-    {mbot_b/m n 20 0.5 5 fb_b mid_a vss vss}
-    {mdn_out n 4 0.15 2 out dn dn_d vss}
-    {mdn_cas n 20 0.5 4 dn_d vcn dn_s vss}
-    {mdn_dum/m n 4 0.15 2 dum dnb dn_d vss}
-    {mr2_cas n 16 0.5 2 r2_d vcn r2_n vss}
-    {mr2_sw n 3.2 0.15 1 vbn vdd r2_d vss}
-    {mgn_dio n 8 0.5 1 vcn vcn gn_x vss}
-    {mgn_tri n 1.2 1 1 gn_x vcn vss vss}
-    {mgp_ndio n 8 0.5 1 vcp vcn gp_y vss}
-    {mgp_ntri n 1.2 1 1 gp_y vcn vss vss}
-    {mbp_ncas n 8 0.5 1 vbp_b vcn bp_n vss}
-}
+# Bias NMOS, buffer mirror about the row's centre between end dummies, down switches
+set row(2) [list \
+    {mbn_ref n 5 0.5 1 vbn_b vbn_b vss vss} \
+    {mgn_tri n 1.2 1 1 gn_x vcn vss vss} \
+    {mgn_dio n 8 0.5 1 vcn vcn gn_x vss} \
+    {mgp_ntri n 1.2 1 1 gp_y vcn vss vss} \
+    {mgp_ndio n 8 0.5 1 vcp vcn gp_y vss} \
+    {mbp_ncas n 8 0.5 1 vbp_b vcn bp_n vss} \
+    {mtn n 20 0.5 5 tail_n vbn_b vss vss} \
+    [dummy n 20 0.5 vss] \
+    {mbot_a n 20 0.5 5 fb_a mid_a vss vss} \
+    {mcb_a n 28 0.5 4 mid_a vcn fb_a vss} \
+    {mcb_b/m n 28 0.5 4 dum vcn fb_b vss} \
+    {mbot_b/m n 20 0.5 5 fb_b mid_a vss vss} \
+    [dummy n 20 0.5 vss] \
+    {mdn_out n 4 0.15 2 out dn dn_d vss} \
+    {mdn_cas n 20 0.5 4 dn_d vcn dn_s vss} \
+    {mdn_dum/m n 4 0.15 2 dum dnb dn_d vss} \
+    {mr2_cas n 16 0.5 2 r2_d vcn r2_n vss} \
+    {mr2_sw n 3.2 0.15 1 vbn vdd r2_d vss}]
 
 # Input pair, finger by finger, common centroid about a centre dummy
 proc pair {kind w l a b bulk slots} {
     set devices [list [dummy $kind $w $l $bulk]]
     foreach slot $slots {
         switch $slot {
-            A {lappend devices [concat $a]}
-            B {lappend devices [concat $b]}
+            A {lappend devices $a}
+            B {lappend devices $b}
             X {lappend devices [dummy $kind $w $l $bulk]}
         }
     }
@@ -184,7 +166,7 @@ set row(3) [pair nnat 20 0.6 {min_p nnat 20 0.6 1 ft_a out tail_n vss} \
 set row(4) [pair plvt 20 0.5 {mip_p plvt 20 0.5 1 fb_a out tail_p tail_p} \
     {mip_m plvt 20 0.5 1 fb_b dum tail_p tail_p} tail_p {A B B X A A B}]
 
-# Up switches mirrored about their cascode, replica stacks, bias
+# Up switches mirrored about their cascode, replica stacks, bias and the low-Vt tail
 set row(5) {
     {mup_out p 8 0.15 4 out upb up_d vdd}
     {mup_cas p 20 0.5 5 up_d vcp up_s vdd}
@@ -197,16 +179,16 @@ set row(5) {
     {mbp_ref p 10.5 0.5 1 bp_s vbp_b vdd vdd}
     {mbp_cas p 10 0.5 1 vbp_b vcp bp_s vdd}
     {mbn_pcas p 10 0.5 1 vbn_b vcp bn_p vdd}
+    {mtp p 21 0.5 5 tail_p vbp_b vdd vdd}
 }
 
-# Buffer top sources and cascodes, mirrored
-set row(6) {
-    {mtp p 21 0.5 5 tail_p vbp_b vdd vdd}
-    {mtop_a p 21 0.5 12 ft_a vbp_b vdd vdd}
-    {mct_a p 20 0.5 7 mid_a vcp ft_a vdd}
-    {mct_b/m p 20 0.5 7 dum vcp ft_b vdd}
-    {mtop_b/m p 21 0.5 12 ft_b vbp_b vdd vdd}
-}
+# Buffer top sources and cascodes, mirrored between end dummies
+set row(6) [list [dummy p 21 0.5 vdd] \
+    {mtop_a p 21 0.5 12 ft_a vbp_b vdd vdd} \
+    {mct_a p 20 0.5 7 mid_a vcp ft_a vdd} \
+    {mct_b/m p 20 0.5 7 dum vcp ft_b vdd} \
+    {mtop_b/m p 21 0.5 12 ft_b vbp_b vdd vdd} \
+    [dummy p 21 0.5 vdd]]
 
 # Up source and its replica units, common centroid
 set row(7) [list [dummy p 40 1 vdd]]
@@ -227,11 +209,45 @@ set rows 7
 set arrays {1 4 7}
 set wells {4 tail_p 5 vdd 6 vdd 7 vdd}
 
-# Track pitch and the space kept around rows and tracks
-set pitch [um 0.6]
-set half [um 0.16]
-set margin [um 0.6]
+# Devices placed on each row's axis: the buffer group's centre in row 2,
+# the row's own centre elsewhere
+array set axis {2 {7 12}}
+
+# Tracks in each channel, bottom to top. Channel c lies between rows c and
+# c + 1: the gates of row c, then after the bar the sources, drains and rings
+# of row c + 1. A width in um follows a colon (0.32 otherwise), vss* is a
+# shield, and out and dum run side by side between shields in every channel,
+# out's track in channel 5 a dummy that matches dum's.
+set channel(0) {| bp_n r2_n dn_s:0.7 vss:1.0}
+set channel(1) {vbn vss | tail_n:0.7 fb_b:0.7 fb_a:0.7 mid_a bp_n vbp_b vcp gp_y vcn gn_x vbn_b vbn r2_d r2_n dn_s:0.7 dn_d:0.7 vss* out:0.7 dum:0.7 vss:1.5}
+set channel(2) {vss vdd vbn_b vcn mid_a dn dnb | vss tail_n:0.7 ft_b:0.7 ft_a:0.7}
+set channel(3) {vss out:0.7 dum:0.7 vss* | tail_p:0.7 fb_b:0.7 fb_a:0.7}
+set channel(4) {tail_p vss* out:0.7 dum:0.7 vss* | up_s:0.7 r1_s r1_d iref vbn r2_p gp_x vcp bp_s vbp_b vbn_b bn_p tail_p:0.7 up_d:0.7 vss* out:0.7 dum:0.7 vss* vdd:1.0}
+set channel(5) {upb up vss vcp vbp_b | ft_b:0.7 ft_a:0.7 mid_a vss* out:0.7 dum:0.7 vss* vdd:1.5}
+set channel(6) {vdd vbp_b vcp | vcn bn_p r1_s r2_p up_s:0.7 vdd:1.0}
+set channel(7) {vdd iref |}
+
+# Metal2 spines, from the rows outwards, on the left and on the right. Every
+# port runs down to the bottom edge on its spine, and the supplies feed every
+# one of their tracks from both ends.
+set leftSpines {vss* out:0.7 dum:0.7 vss* fb_a:0.7 fb_b:0.7 ft_a:0.7 ft_b:0.7 tail_n:0.7 tail_p:0.7
+    mid_a vbn vbn_b vcn vcp vbp_b dn_s:0.7 up_s:0.7 r2_n r2_p r1_s bn_p bp_n iref dn dnb up upb vss:2 vdd:2}
+set rightSpines {vss:2 vdd:2}
+set ports {vdd vss iref up upb dn dnb out dum}
+
+# Pairs whose tracks and spines are drawn to the same length
+set pairs {out dum fb_a fb_b ft_a ft_b}
+
+proc entry {text} {
+    lassign [split $text :] name width
+    if {$width eq ""} {set width 0.32}
+    return [list $name [string trimright $name *] [um $width]]
+}
+
 set gap [um 0.6]
+set space [um 0.28]
+set margin [um 0.6]
+set rowMargin [um 0.5]
 
 load lo_cp
 
@@ -239,80 +255,59 @@ load lo_cp
 # keep a gap, and a short-gate device leaves room for its gate wire.
 for {set r 1} {$r <= $rows} {incr r} {
     set cursor 0
-    set height($r) 0
     set placed($r) {}
-    set previous ""
+    set height($r) 0
     foreach device $row($r) {
         lassign $device name kind w l nf drain gate source bulk
         set def [cell $kind $w $l $nf]
         lassign [dict get $shapeOf($def) bbox] bx1 by1 bx2 by2
         set mirror [string match */m $name]
         set split [dict get $shapeOf($def) split]
-        set left [expr {$split && !$mirror ? [um 1.0] : 0}]
-        set right [expr {$split && $mirror ? [um 1.0] : 0}]
-        if {$previous ne "" && $r ni $arrays} {
-            incr cursor [expr {$gap + $left}]
+        if {$cursor > 0 && $r ni $arrays} {
+            incr cursor [expr {$gap + ($split && !$mirror ? [um 1.0] : 0)}]
         }
         set x [expr {$cursor - $bx1}]
-        set cursor [expr {$x + $bx2 + $right}]
+        set cursor [expr {$x + $bx2 + ($split && $mirror ? [um 1.0] : 0)}]
         set height($r) [expr {max($height($r), $by2 - $by1)}]
-        lappend placed($r) [list $name $def $x $mirror $drain $gate $source $bulk]
-        set previous $name
+        lappend placed($r) [list $name $def $x $mirror $drain $gate $source $bulk $cursor]
     }
     set width($r) $cursor
 }
 
-# Rows are centred on the widest one
-set widest 0
+set centre [expr {[tcl::mathfunc::max {*}[lmap r [array names width] {set width($r)}]] / 2}]
+set rowsLeft 0
+set rowsRight 0
 for {set r 1} {$r <= $rows} {incr r} {
-    set widest [expr {max($widest, $width($r))}]
-}
-
-# Channels between rows: tracks for the gates of the row below, then tracks
-# for the sources, drains and rings of the row above, so stubs from above and
-# below never meet.
-set rowMargin [um 0.5]
-for {set r 1} {$r <= $rows} {incr r} {
-    set shift($r) [expr {($widest - $width($r)) / 2}]
-    set below($r) {}
-    set above($r) {}
-    foreach device $placed($r) {
-        lassign $device name def x mirror drain gate source bulk
-        set shape $shapeOf($def)
-        set index 0
-        foreach strip [dict get $shape strips] {
-            lappend below($r) [expr {$index % 2 ? $drain : $source}]
-            incr index
-        }
-        lappend below($r) $bulk
-        lappend above($r) $gate
+    set middle [expr {$width($r) / 2}]
+    if {[info exists axis($r)]} {
+        lassign $axis($r) first last
+        set start [expr {[lindex $placed($r) $first 2] + [lindex [dict get $shapeOf([lindex $placed($r) $first 1]) bbox] 0]}]
+        set middle [expr {($start + [lindex $placed($r) $last 8]) / 2}]
     }
-    set below($r) [lsort -unique $below($r)]
-    set above($r) [lsort -unique $above($r)]
+    set shift($r) [expr {$centre - $middle}]
+    set rowsLeft [expr {min($rowsLeft, $shift($r))}]
+    set rowsRight [expr {max($rowsRight, $shift($r) + $width($r))}]
 }
 
+# Track heights
 set y 0
-set trackList {}
 for {set c 0} {$c <= $rows} {incr c} {
-    set tracks($c,up) {}
-    set tracks($c,down) {}
-    set reach($c,up) {}
-    set reach($c,down) {}
-    set gates [expr {$c > 0 ? $above($c) : {}}]
-    set sources [expr {$c < $rows ? $below([expr {$c + 1}]) : {}}]
     set y [expr {$y + $margin}]
-    foreach net $gates {
-        dict set tracks($c,up) $net [expr {$y + $half}]
-        dict lappend trackList $net [expr {$y + $half}]
-        incr y $pitch
-    }
-    if {[llength $gates] && [llength $sources]} {
-        incr y $margin
-    }
-    foreach net $sources {
-        dict set tracks($c,down) $net [expr {$y + $half}]
-        dict lappend trackList $net [expr {$y + $half}]
-        incr y $pitch
+    set group up
+    foreach text $channel($c) {
+        if {$text eq "|"} {
+            set group down
+            if {[lindex $channel($c) 0] ne "|" && [lindex $channel($c) end] ne "|"} {
+                incr y $margin
+            }
+            continue
+        }
+        lassign [entry $text] name net w
+        set key $c,$group,$name
+        set trackY($key) [expr {$y + $w / 2}]
+        set trackWidth($key) $w
+        set reach($key) {}
+        incr y [expr {$w + $space}]
     }
     set y [expr {$y + $margin}]
     if {$c < $rows} {
@@ -324,23 +319,38 @@ for {set c 0} {$c <= $rows} {incr c} {
 }
 set coreTop $y
 
-# Nets on more than one track get a metal2 spine left of the rows
-set spines {}
-set column 0
-foreach {net ys} $trackList {
-    if {[llength $ys] > 1} {
-        dict set spines $net [expr {-[um 1.5] - $column * $pitch}]
-        incr column
-    }
+# Spine columns
+set x [expr {$rowsLeft - [um 1.2]}]
+foreach text $leftSpines {
+    lassign [entry $text] name net w
+    lappend spines [list $name $net [expr {$x - $w}] $x]
+    set x [expr {$x - $w - $space}]
+}
+set x [expr {$rowsRight + [um 1.2]}]
+foreach text $rightSpines {
+    lassign [entry $text] name net w
+    lappend spines [list $name $net $x [expr {$x + $w}]]
+    set x [expr {$x + $w + $space}]
 }
 
-# Devices, gate wiring and stubs
-proc track {channel group net} {
-    global tracks
-    return [dict get $tracks($channel,$group) $net]
+# Devices, gate wiring and stubs. A stub from a source or drain onto a track
+# of 0.7 um or more takes two cuts at each end, a gate's one.
+proc stub {key x y {cuts 2}} {
+    global trackY trackWidth reach
+    if {![info exists trackY($key)]} {
+        error "lo_cp: no track $key"
+    }
+    set ty $trackY($key)
+    set n [expr {$trackWidth($key) >= [um 0.7] ? $cuts : 1}]
+    set dy [expr {(26 + ($n - 1) * 32 + 6) * ($ty < $y ? 1 : -1)}]
+    via $x [expr {$y + $dy}] $n
+    rect metal2 [expr {$x - 26}] $ty [expr {$x + 26}] [expr {$y + $dy}]
+    via $x $ty $n
+    lappend reach($key) $x
 }
 
 for {set r 1} {$r <= $rows} {incr r} {
+    set below [expr {$r - 1}]
     foreach device $placed($r) {
         lassign $device name def x mirror drain gate source bulk
         set shape $shapeOf($def)
@@ -353,37 +363,26 @@ for {set r 1} {$r <= $rows} {incr r} {
 
         # sources, drains and guard ring down to the channel below
         set index 0
-        set stubs {}
         foreach strip [dict get $shape strips] {
-            lassign $strip sx sy1 sy2
-            lappend stubs [list [expr {$index % 2 ? $drain : $source}] $sx $sy1]
+            lassign $strip sx sy
+            stub $below,down,[expr {$index % 2 ? $drain : $source}] [expr {$x + $sign * $sx}] [expr {$y + $sy + 2}]
             incr index
         }
         foreach strip [dict get $shape ring] {
-            lassign $strip sx sy1 sy2
-            if {[dict get $shape split] && $sx < 0} {
-                continue
+            lassign $strip sx sy
+            if {!([dict get $shape split] && $sx < 0)} {
+                stub $below,down,$bulk [expr {$x + $sign * $sx}] [expr {$y + $sy + 2}]
             }
-            lappend stubs [list $bulk $sx $sy1]
-        }
-        foreach stub $stubs {
-            lassign $stub net sx sy1
-            set gx [expr {$x + $sign * $sx}]
-            set gy [expr {$y + $sy1 + 34}]
-            set ty [track [expr {$r - 1}] down $net]
-            via $gx $gy
-            rect metal2 [expr {$gx - 26}] [expr {$ty - 34}] [expr {$gx + 26}] [expr {$gy + 26}]
-            via $gx $ty
-            dict lappend reach([expr {$r - 1}],down) $net $gx
         }
 
         # gate: a bar over the top contacts, one via and a stub up
         set pads [dict get $shape top]
-        set px1 [expr {[lindex $pads 0 0] - 12}]
+        lassign [lindex $pads 0] px1 py1 vx2 py2
         set px2 [expr {[lindex $pads end 2] + 12}]
-        set py1 [expr {[lindex $pads 0 1] - 6}]
-        set py2 [expr {[lindex $pads 0 3] + 6}]
-        set vx [expr {([lindex $pads 0 0] + [lindex $pads 0 2]) / 2}]
+        set vx [expr {($px1 + $vx2) / 2}]
+        incr px1 -12
+        incr py1 -6
+        incr py2 6
         if {[dict get $shape split]} {
             # the bottom contacts reach the bar through a wire round the
             # left guard ring, which is drawn without metal1 for it
@@ -400,40 +399,69 @@ for {set r 1} {$r <= $rows} {incr r} {
         set gx [expr {$x + $sign * $vx}]
         set gy [expr {$y + $py1 + 40}]
         rect metal1 [expr {$gx - 45}] [expr {$y + $py1}] [expr {$gx + 45}] [expr {$gy + 40}]
-        via $gx $gy
-        set ty [track $r up $gate]
-        rect metal2 [expr {$gx - 26}] [expr {$gy - 26}] [expr {$gx + 26}] [expr {$ty + 34}]
-        via $gx $ty
-        dict lappend reach($r,up) $gate $gx
+        stub $r,up,$gate $gx [expr {$gy + 32}] 1
     }
 }
 
-# Tracks, joined to their spines
-set railEnds {}
-foreach key [array names tracks] {
-    foreach {net ty} $tracks($key) {
-        set xs [dict get $reach($key) $net]
-        if {[dict exists $spines $net]} {
-            lappend xs [dict get $spines $net]
-            via [dict get $spines $net] $ty
+# Tracks, from the outermost spine of their net on each side to their last
+# stub, with a via array wherever they cross a spine of their own net
+proc outer {net side} {
+    global spines
+    set xs {}
+    foreach spine $spines {
+        lassign $spine name spineNet x1 x2
+        if {$spineNet eq $net && ($side eq "left" ? $x2 < 0 : $x1 > 0)} {
+            lappend xs [expr {$side eq "left" ? $x1 - 40 : $x2 + 40}]
         }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 60}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 60}]
-        rect metal1 $x1 [expr {$ty - $half}] $x2 [expr {$ty + $half}]
-        dict set railEnds $net [list $x1 $ty]
+    }
+    return $xs
+}
+
+foreach key [array names trackY] {
+    lassign [split $key ,] c group name
+    set net [string trimright $name *]
+    set xs [concat [outer $net left] [outer $net right]]
+    foreach x $reach($key) {
+        lappend xs [expr {$x - 60}] [expr {$x + 60}]
+    }
+    set span($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+foreach {a b} $pairs {
+    foreach key [array names trackY *,$a] {
+        set other [string range $key 0 end-[string length $a]]$b
+        set xs [concat $span($key) $span($other)]
+        set span($key) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        set span($other) $span($key)
+    }
+}
+
+set index 0
+foreach spine $spines {
+    set spineY($index) {}
+    incr index
+}
+foreach key [array names trackY] {
+    lassign [split $key ,] c group name
+    lassign $span($key) x1 x2
+    set y1 [expr {$trackY($key) - $trackWidth($key) / 2}]
+    set y2 [expr {$y1 + $trackWidth($key)}]
+    rect metal1 $x1 $y1 $x2 $y2
+    set index 0
+    foreach spine $spines {
+        lassign $spine spineName net sx1 sx2
+        if {$net eq [string trimright $name *] && $sx1 >= $x1 && $sx2 <= $x2} {
+            rect via1 [expr {$sx1 + 6}] [expr {$y1 + 6}] [expr {$sx2 - 6}] [expr {$y2 - 6}]
+            lappend spineY($index) [expr {$y1 - 40}] [expr {$y2 + 40}]
+        }
+        incr index
     }
 }
 
 # Wells: one nwell over each row of PMOS
 foreach {r net} $wells {
-    set x1 $widest
-    set x2 0
-    foreach device $placed($r) {
-        lassign $device name def x
-        lassign [dict get $shapeOf($def) bbox] bx1 by1 bx2 by2
-        set x1 [expr {min($x1, $x + $shift($r) + $bx1)}]
-        set x2 [expr {max($x2, $x + $shift($r) + $bx2)}]
-    }
+    set x1 [lindex $placed($r) 0 2]
+    set x1 [expr {$shift($r) + $x1 + [lindex [dict get $shapeOf([lindex $placed($r) 0 1]) bbox] 0]}]
+    set x2 [expr {$shift($r) + $width($r)}]
     rect nwell [expr {$x1 - [um 0.4]}] [expr {$bottomOf($r) + $rowMargin - [um 0.4]}] \
         [expr {$x2 + [um 0.4]}] [expr {$topOf($r) - $rowMargin + [um 0.4]}]
 }
@@ -453,11 +481,10 @@ set plate3 {-2686 -2540 2686 2540}
 set plate4 {-2607 -2461 2315 2461}
 set capPitchX [expr {5372 + [um 1.0]}]
 set capPitchY [expr {5080 + [um 1.0]}]
-set centreX [expr {$widest / 2}]
 set centreY [expr {$coreTop / 2}]
 for {set i 0} {$i < 2} {incr i} {
     for {set j 0} {$j < 4} {incr j} {
-        set capX($i,$j) [expr {$centreX + round(($i - 0.5) * $capPitchX)}]
+        set capX($i,$j) [expr {$centre + round(($i - 0.5) * $capPitchX)}]
         set capY($i,$j) [expr {$centreY + round(($j - 1.5) * $capPitchY)}]
         getcell $capCell child 0 0 parent $capX($i,$j) $capY($i,$j)
         identify xcc[expr {$i * 4 + $j}]
@@ -481,42 +508,67 @@ for {set i 0} {$i < 2} {incr i} {
 }
 
 # dum comes down from the strap to its spine, vss from the sheet to its own
-set dumX [dict get $spines dum]
-set vssX [dict get $spines vss]
+proc column {wanted} {
+    global spines
+    set index 0
+    foreach spine $spines {
+        lassign $spine name net x1 x2
+        if {$name eq $wanted} {
+            return [list $index [expr {($x1 + $x2) / 2}]]
+        }
+        incr index
+    }
+}
+lassign [column dum] dumSpine dumX
+lassign [column vss] vssSpine vssX
 rect metal4 [expr {$dumX - [um 0.6]}] $strapY1 [expr {$capX(1,0) + [lindex $plate4 2] - 20}] $strapY2
 set viaY [expr {$strapY1 + [um 0.75]}]
 rect metal3 [expr {$dumX - 80}] [expr {$strapY1 - [um 1.0]}] [expr {$dumX + 80}] [expr {$viaY + 80}]
 rect via3 [expr {$dumX - 40}] [expr {$viaY - 40}] [expr {$dumX + 40}] [expr {$viaY + 40}]
 set dumEnd [expr {$strapY1 - [um 0.6]}]
 rect via2 [expr {$dumX - 40}] [expr {$dumEnd - 40}] [expr {$dumX + 40}] [expr {$dumEnd + 40}]
+lappend spineY($dumSpine) [expr {$dumEnd + 60}]
 
 set vssY [expr {$sheetY1 + [um 2.75]}]
 rect metal3 [expr {$vssX - 80}] [expr {$vssY - [um 0.75]}] $sheetX1 [expr {$vssY + [um 0.75]}]
 rect via2 [expr {$vssX - 40}] [expr {$vssY - 40}] [expr {$vssX + 40}] [expr {$vssY + 40}]
-dict lappend trackList dum [expr {$dumEnd + 60}]
-dict lappend trackList vss $vssY
+lappend spineY($vssSpine) $vssY
 
-# Spines
-foreach {net x} $spines {
-    set ys [dict get $trackList $net]
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
-    rect metal2 [expr {$x - $half}] [expr {$y1 - 60}] [expr {$x + $half}] [expr {$y2 + 60}]
+# Spines, the ports' down to the bottom edge and each pair, and the shields
+# beside out and dum, to one length
+set index 0
+foreach spine $spines {
+    lassign $spine name net x1 x2
+    if {$net in $ports} {
+        lappend spineY($index) 0
+    }
+    set extent($name) [list [tcl::mathfunc::min {*}$spineY($index)] [tcl::mathfunc::max {*}$spineY($index)]]
+    incr index
+}
+foreach {a b} $pairs {
+    set extent($a) [list [expr {min([lindex $extent($a) 0], [lindex $extent($b) 0])}] \
+        [expr {max([lindex $extent($a) 1], [lindex $extent($b) 1])}]]
+    set extent($b) $extent($a)
+}
+set index 0
+foreach spine $spines {
+    lassign $spine name net x1 x2
+    set ys $spineY($index)
+    if {$net in $pairs} {
+        set ys $extent($name)
+    } elseif {$name eq "vss*"} {
+        lappend ys {*}$extent(out)
+    }
+    rect metal2 $x1 [tcl::mathfunc::min {*}$ys] $x2 [tcl::mathfunc::max {*}$ys]
+    incr index
 }
 
-# Ports, labelled on their spine or on their one track
+# Ports, labelled on their left spine at the bottom edge
 set serial 0
-foreach net {vdd vss iref up upb dn dnb out dum} {
-    if {[dict exists $spines $net]} {
-        set x [dict get $spines $net]
-        set y [tcl::mathfunc::min {*}[dict get $trackList $net]]
-        box values [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-        label $net c metal2
-    } else {
-        lassign [dict get $railEnds $net] x y
-        box values $x [expr {$y - $half}] [expr {$x + 2 * $half}] [expr {$y + $half}]
-        label $net c metal1
-    }
+foreach net $ports {
+    lassign [column $net] index x
+    box values [expr {$x - 32}] 0 [expr {$x + 32}] 64
+    label $net c metal2
     port make [incr serial]
 }
 
