@@ -563,13 +563,18 @@ foreach spine $spines {
     incr index
 }
 
-# Ports, labelled on their left spine at the bottom edge
+# Ports, labelled at the bottom edge on every spine of their own
 set serial 0
 foreach net $ports {
-    lassign [column $net] index x
-    box values [expr {$x - 32}] 0 [expr {$x + 32}] 64
-    label $net c metal2
-    port make [incr serial]
+    incr serial
+    foreach spine $spines {
+        lassign $spine name spineNet x1 x2
+        if {$name eq $net} {
+            box values [expr {($x1 + $x2) / 2 - 32}] 0 [expr {($x1 + $x2) / 2 + 32}] 64
+            label $net c metal2
+            port make $serial
+        }
+    }
 }
 
 select top cell
