@@ -78,7 +78,7 @@ netlists: $(NETLISTS)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 layout: $(BUILD)/lo_cp.gds $(BUILD)/lo_cp_extracted.spice
 
-$(BUILD)/lo_cp.gds: layout/lo_cp.tcl | $(BUILD)
+$(BUILD)/lo_cp.gds: layout/lo_cp.tcl layout/lo_cp_draw.tcl | $(BUILD)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "Magic wrote no GDS for lo_cp"; exit 1; }
