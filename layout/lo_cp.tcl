@@ -96,24 +96,26 @@ array set axis {2 {7 12}}
 # Tracks in each channel, bottom to top. Channel c lies between rows c and
 # c + 1: the gates of row c, then after the bar the sources, drains and rings
 # of row c + 1. A width in um follows a colon (0.32 otherwise), vss* is a
-# shield, and out and dum run side by side between shields in every channel,
-# out's track in channel 5 a dummy that matches dum's.
+# shield, and out and dum run side by side with shields between and beside
+# them in every channel, out's track in channel 5 a dummy that matches dum's.
 set channel(0) {| bp_n r2_n dn_s:0.7 vss:1.0}
-set channel(1) {vbn vss | tail_n:0.7 fb_b:0.7 fb_a:0.7 mid_a bp_n vbp_b vcp gp_y vcn gn_x vbn_b vbn r2_d r2_n dn_s:0.7 dn_d:0.7 vss* out:0.7 dum:0.7 vss:1.5}
-set channel(2) {vss vdd vbn_b vcn mid_a dn dnb | vss tail_n:0.7 ft_b:0.7 ft_a:0.7}
-set channel(3) {vss out:0.7 dum:0.7 vss* | tail_p:0.7 fb_b:0.7 fb_a:0.7}
-set channel(4) {tail_p vss* out:0.7 dum:0.7 vss* | up_s:0.7 r1_s r1_d iref vbn r2_p gp_x vcp bp_s vbp_b vbn_b bn_p tail_p:0.7 up_d:0.7 vss* out:0.7 dum:0.7 vss* vdd:1.0}
-set channel(5) {upb up vss vcp vbp_b | ft_b:0.7 ft_a:0.7 mid_a vss* out:0.7 dum:0.7 vss* vdd:1.5}
+set channel(1) {vbn vss | tail_n:0.7 fb_b:0.7 fb_a:0.7 mid_a bp_n vbp_b vcp gp_y vcn gn_x vbn_b vbn r2_d r2_n dn_s:0.7 dn_d:0.7 vss* out:0.7 vss* dum:0.7 vss:1.5}
+set channel(2) {vdd vbn_b vcn mid_a vss dn dnb | vss tail_n:0.7 ft_b:0.7 ft_a:0.7}
+set channel(3) {vss out:0.7 vss* dum:0.7 vss* | tail_p:0.7 fb_b:0.7 fb_a:0.7}
+set channel(4) {tail_p vss* out:0.7 vss* dum:0.7 vss* | up_s:0.7 r1_s r1_d iref vbn r2_p gp_x vcp bp_s vbp_b vbn_b bn_p tail_p:0.7 up_d:0.7 vss* out:0.7 vss* dum:0.7 vss* vdd:1.0}
+set channel(5) {upb up vss vcp vbp_b | ft_b:0.7 ft_a:0.7 mid_a vss* out:0.7 vss* dum:0.7 vss* vdd:1.5}
 set channel(6) {vdd vbp_b vcp | vcn bn_p r1_s r2_p up_s:0.7 vdd:1.0}
 set channel(7) {vdd iref |}
 
-# Metal2 spines, from the rows outwards, on the left and on the right. Every
-# port runs down to the bottom edge on its spine, and the supplies feed every
-# one of their tracks from both ends.
-set leftSpines {vss* out:0.7 dum:0.7 vss* fb_a:0.7 fb_b:0.7 ft_a:0.7 ft_b:0.7 tail_n:0.7 tail_p:0.7
-    mid_a vbn vbn_b vcn vcp vbp_b dn_s:0.7 up_s:0.7 r2_n r2_p r1_s bn_p bp_n iref dn dnb up upb vss:2 vdd:2}
+# Metal2 spines, from the rows outwards, on the left and on the right. The
+# supplies feed every one of their tracks from both ends. The ports with a
+# spine run down to the bottom edge on it, the PFD's inputs along their one
+# track to the left edge.
+set leftSpines {vss* out:0.7 vss* dum:0.7 vss* fb_a:0.7 fb_b:0.7 ft_a:0.7 ft_b:0.7 tail_n:0.7 tail_p:0.7
+    mid_a vbn vbn_b vcn vcp vbp_b dn_s:0.7 up_s:0.7 r2_n r2_p r1_s bn_p bp_n iref vss:2 vdd:2}
 set rightSpines {vss:2 vdd:2}
 set ports {vdd vss iref up upb dn dnb out dum}
+set sidePorts {up upb dn dnb}
 
 # Pairs whose tracks and spines are drawn to the same length
 set pairs {out dum fb_a fb_b ft_a ft_b}
@@ -158,6 +160,10 @@ for {set c 0} {$c <= $rows} {incr c} {
         }
         lassign [entry $text] name net w
         set key $c,$group,$name
+        if {[info exists trackY($key)]} {
+            append key [incr repeat]
+        }
+        set trackNet($key) $net
         set trackY($key) [expr {$y + $w / 2}]
         set trackWidth($key) $w
         set reach($key) {}
@@ -206,9 +212,10 @@ for {set r 1} {$r <= $rows} {incr r} {
 
 # Tracks, from the outermost spine of their net on each side to their last
 # stub, with a via array wherever they cross a spine of their own net
+set edge [expr {[lindex [hull [lmap spine $spines {lindex $spine 2}]] 0] - 40}]
 foreach key [array names trackY] {
-    set net [string trimright [lindex [split $key ,] 2] *]
-    set span($key) [hull [concat [outer $net left] [outer $net right] \
+    set net $trackNet($key)
+    set span($key) [hull [concat [outer $net left] [outer $net right] [expr {$net in $sidePorts ? $edge : {}}] \
         [lmap x $reach($key) {expr {$x - 60}}] [lmap x $reach($key) {expr {$x + 60}}]]]
 }
 foreach {a b} $pairs {
@@ -223,15 +230,19 @@ for {set index 0} {$index < [llength $spines]} {incr index} {
     set spineY($index) {}
 }
 foreach key [array names trackY] {
-    lassign [split $key ,] c group name
     lassign $span($key) x1 x2
     set y1 [expr {$trackY($key) - $trackWidth($key) / 2}]
     set y2 [expr {$y1 + $trackWidth($key)}]
     rect metal1 $x1 $y1 $x2 $y2
+    if {$trackNet($key) in $sidePorts} {
+        box values $x1 $y1 [expr {$x1 + 64}] $y2
+        label $trackNet($key) c metal1
+        port make [expr {[lsearch $ports $trackNet($key)] + 1}]
+    }
     set index 0
     foreach spine $spines {
         lassign $spine spineName net sx1 sx2
-        if {$net eq [string trimright $name *] && $sx1 >= $x1 && $sx2 <= $x2} {
+        if {$net eq $trackNet($key) && $sx1 >= $x1 && $sx2 <= $x2} {
             rect via1 [expr {$sx1 + 6}] [expr {$y1 + 6}] [expr {$sx2 - 6}] [expr {$y2 - 6}]
             lappend spineY($index) [expr {$y1 - 40}] [expr {$y2 + 40}]
         }
