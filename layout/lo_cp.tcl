@@ -108,11 +108,12 @@ set channel(6) {vdd vbp_b vcp | vcn bn_p r1_s r2_p up_s:0.7 vdd:1.0}
 set channel(7) {vdd iref |}
 
 # Metal2 spines, from the rows outwards, on the left and on the right. The
-# supplies feed every one of their tracks from both ends. The ports with a
-# spine run down to the bottom edge on it, the PFD's inputs along their one
-# track to the left edge.
-set leftSpines {vss* out:0.7 vss* dum:0.7 vss* fb_a:0.7 fb_b:0.7 ft_a:0.7 ft_b:0.7 tail_n:0.7 tail_p:0.7
-    mid_a vbn vbn_b vcn vcp vbp_b dn_s:0.7 up_s:0.7 r2_n r2_p r1_s bn_p bp_n iref vss:2 vdd:2}
+# supplies feed every one of their tracks from both ends, from spines placed
+# mirror-wise about the rows' axis so that the drop is the same on both
+# halves of a mirrored pair. The ports with a spine run down to the bottom
+# edge on it, the PFD's inputs along their one track to the left edge.
+set leftSpines {vss:2 vdd:2 vss* out:0.7 vss* dum:0.7 vss* fb_a:0.7 fb_b:0.7 ft_a:0.7 ft_b:0.7 tail_n:0.7 tail_p:0.7
+    mid_a vbn vbn_b vcn vcp vbp_b dn_s:0.7 up_s:0.7 r2_n r2_p r1_s bn_p bp_n iref}
 set rightSpines {vss:2 vdd:2}
 set ports {vdd vss iref up upb dn dnb out dum}
 set sidePorts {up upb dn dnb}
@@ -180,7 +181,7 @@ for {set c 0} {$c <= $rows} {incr c} {
 set coreTop $y
 
 set spines [concat [columns $leftSpines [expr {$rowsLeft - [um 1.2]}] -1] \
-    [columns $rightSpines [expr {$rowsRight + [um 1.2]}] 1]]
+    [columns $rightSpines [expr {max($rowsRight, 2 * $centre - $rowsLeft) + [um 1.2]}] 1]]
 
 # Devices, gate wiring and stubs
 for {set r 1} {$r <= $rows} {incr r} {
