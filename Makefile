@@ -33,7 +33,8 @@ presc-probe: all
 	  > $(BUILD)/presc_probe.toml
 	signoff sim $(BUILD)/presc_probe.toml presc_probe --corner ss_cold,ff_cold --at n=41 --at late_ps=$${LATE:-0} -j 2 --out $(BUILD)/signoff/presc_probe
 
-unit:
+# the pin check reads the drawn core
+unit: layout
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, whole. lo_pll takes every core. The

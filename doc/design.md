@@ -28,21 +28,72 @@ The buffer is a folded cascode with two input pairs. A native nfet_03v3_nvt pair
 
 ### Layout
 
-layout/lo_cp.tcl draws the core in Magic from the kit's own device generators (`make layout` writes build/lo_cp.gds), and every bench that holds lo_cp simulates its extracted netlist. That netlist comes from layout/lo_cp_extract.tcl, which `make layout` also runs: Magic extracts the flattened cell with its wiring capacitance and merges the unit devices that share all four nets and their size into one device with a multiplier (M, and mult for the kit's mismatch model, which takes the area from it), which leaves 48 transistors in place of 163 (signoff matches it against the schematic and against Magic's own extraction). The devices sit in seven rows with metal1 channels between them, and metal2 spines on the left join each net's tracks.
+layout/lo_cp.tcl draws the core in Magic from the kit's own device generators (`make layout` writes build/lo_cp.gds), with the helpers it shares in layout/lo_cp_draw.tcl, and every bench that holds lo_cp simulates its extracted netlist. That netlist comes from layout/lo_cp_extract.tcl, which `make layout` also runs: Magic extracts the flattened cell with its wiring capacitance and merges the unit devices that share all four nets and their size into one device with a multiplier (M, and mult for the kit's mismatch model, which takes the area from it), which leaves 50 transistors in place of 167 (signoff matches it against the schematic and against Magic's own extraction). Both scripts work in their own scratch folder under build/ and stop with an error when a lo_cp.mag lies in the folder make runs from or in that scratch folder, since Magic's `load` would read it into the drawn cell.
+
+The devices sit in seven rows with metal1 channels between them.
 
 | Row | Contents | Order |
 |---|---|---|
 | 1 | down source array with its replica units | D U R U U U R U B U R U U U R U D |
-| 2 | down switches, buffer and bias NMOS | out and dum switches mirrored about their cascode |
+| 2 | bias NMOS, buffer mirror, down switches | bias devices, then D mbot_a mcb_a mcb_b mbot_b D centred on the cell's axis, then the out and dum switches mirrored about their cascode |
 | 3 | native input pair | D A B B A A X B B A B A D |
 | 4 | low-Vt input pair, in its own well on tail_p | D A B B X A A B D |
-| 5 | up switches, replica and bias PMOS | out and dum switches mirrored about their cascode |
-| 6 | buffer PMOS | mirrored about the centre |
+| 5 | up switches, replica and bias PMOS, the low-Vt pair's tail mtp | out and dum switches mirrored about their cascode |
+| 6 | buffer top sources and cascodes | D mtop_a mct_a mct_b mtop_b D, mirrored about the axis |
 | 7 | up source array with its replica units | D U R U U G U R U S U R U B U U R U D |
 
-In the source rows U is an output unit, R a replica unit, and B, G and S are bias and generator devices. In the pair rows A and B are the two halves of the pair and X a centre dummy. D is an end dummy. Each dummy has every terminal on its bulk net, so LVS drops it. The eight compensation MIM units lie over rows 2 to 6, with their bottom plates in one metal3 sheet on vss and their top plates joined in metal4 down to the dum spine. The cell is 76.2 x 246.0 um (18,731 um2), and its extracted wiring adds 2.6 pF over all its nets.
+In the source rows U is an output unit, R a replica unit, and B, G and S are bias and generator devices. In the pair rows A and B are the two halves of the pair and X a centre dummy. D is a dummy. Every dummy has all four terminals on its bulk net, so netgen drops it and the schematic holds none; the four end dummies of rows 2 and 6 were added this way and LVS still matches. The eight compensation MIM units lie over rows 2 to 6, with their bottom plates in one metal3 sheet on vss and their top plates joined in metal4 down to the dum spine.
+
+### Wiring
+
+The wiring is written out in the script as a table of tracks for each channel. Channel c lies between rows c and c + 1 and holds the gate tracks of row c, nearest that row, and then the source, drain and ring tracks of row c + 1. Each terminal drops onto its track on a metal2 stub, and metal2 spines beside the rows join the tracks of a net. A track is 0.32 um wide unless the table gives another width: the supplies are 1.0 or 1.5 um, and the nets that carry 100 uA or more (tail_n, tail_p, fb_a, fb_b, ft_a, ft_b, dn_s, dn_d, up_s, up_d, out and dum) are 0.7 um. A stub from a source or drain onto a track of 0.7 um or more has two via1 cuts at each end, and wherever a track crosses a spine of its own net the whole overlap is filled with a via1 array.
+
+vdd and vss each have a 2 um spine on both sides of the rows, innermost on the left and mirrored about the rows' axis on the right, and every supply track runs from one to the other. A mirrored pair such as mtop_a and mtop_b is therefore fed from the same distance on both sides.
+
+out and dum are drawn as a pair. They have 0.7 um tracks in the same five channels (1, 3, 4 twice and 5), each pair of tracks drawn to the same span, and vss shields lie below, between and above them. out's track in channel 5 has no stub and stands opposite dum's, which serves mct_b. Their spines are the innermost signal spines, again with a vss shield on each side, and are drawn to the same length, so every track that crosses one crosses the other.
+
+### Ports
+
+Every port is labelled within 0.2 um of the cell's boundary (`make unit` checks 1 um on the GDS, tests/cases/lo_cp_pins.test). The PFD's inputs run along their one track to the left edge, up beside upb and dn beside dnb, so their whole route is in the extraction.
+
+| Port | Layer | Edge | Position (um from the lower left corner) |
+|---|---|---|---|
+| vdd | metal2 | bottom, both supply spines | 20.0 and 98.3 |
+| vss | metal2 | bottom, both supply spines | 22.3 and 96.1 |
+| out, dum | metal2 | bottom, own spines | 17.8 and 16.2 |
+| iref | metal2 | bottom, own spine | 0.4 |
+| dn, dnb | metal1 | left | 80.4 and 81.0 up |
+| up, upb | metal1 | left | 185.0 and 184.4 up |
+
+The cell is 99.5 x 272.1 um (27,089 um2), and its extracted wiring adds 3.1 pF over all its nets. The second supply spine, the wide tracks and the shields cost 8,358 um2 against the first drawing.
 
 ![lo_cp layout](lo_cp_layout.png)
+
+### Supply current and drop
+
+A capacitance-only extraction shows no IR drop, so the supplies are rated by hand. The currents come from an operating point of build/lo_cp_extracted.spice at 125 C with both sources parked in dum and out held at 0.8 V (a scratch op deck with the kit's corner models, at commit 757ad9a). ff_hot draws 764.8 uA from vdd and ss_hot 761.1 uA, so the table uses ff_hot. Each track is rated as if one of its ends had lost its feed, so it carries its whole row's current through one junction.
+
+The kit's technology LEF for sky130_fd_sc_hd (nominal corner) allows 0.29 mA per via1 cut and 2.8 mA per um of metal1 and metal2 width at 90 C and gives no rule for other temperatures. We derate by Black's equation with a current exponent of 2 and an activation energy of 0.9 eV, which gives exp(-(0.9 eV / 2k)(1/363 K - 1/398 K)) = 0.28 at 125 C, so 0.082 mA per cut and 0.79 mA/um.
+
+| Segment | Width or cuts | Current at ff_hot, 125 C (uA) | Load | Limit at 125 C |
+|---|---|---|---|---|
+| vss spines, left and right | 2.0 um metal2 | 754.8 (all of vss) | 0.38 mA/um | 0.79 mA/um |
+| vdd spines, left and right | 2.0 um metal2 | 764.8 (all of vdd) | 0.38 mA/um | 0.79 mA/um |
+| vss track, channel 0 (row 1 sources) | 1.0 um; 18 cuts at each spine | 150.1 | 0.15 mA/um; 8.3 uA a cut | 0.79 mA/um; 82 uA a cut |
+| vss track, channel 1 (row 2 sources) | 1.5 um; 24 cuts at each spine | 604.7 | 0.40 mA/um; 25.2 uA a cut | 0.79 mA/um; 82 uA a cut |
+| vdd track, channel 4 (row 5 sources) | 1.0 um; 18 cuts at each spine | 127.7 | 0.13 mA/um; 7.1 uA a cut | 0.79 mA/um; 82 uA a cut |
+| vdd track, channel 5 (row 6 sources) | 1.5 um; 24 cuts at each spine | 466.7 | 0.31 mA/um; 19.4 uA a cut | 0.79 mA/um; 82 uA a cut |
+| vdd track, channel 6 (row 7 sources) | 1.0 um; 18 cuts at each spine | 170.5 | 0.17 mA/um; 9.5 uA a cut | 0.79 mA/um; 82 uA a cut |
+| Other vdd and vss tracks (gates, rings, dummies, shields) | 0.32 um; 6 cuts | none | | |
+| Worst supply stub (mtn, one of its three source strips) | 0.26 um metal2; 2 cuts at each end | 69.4 | 0.27 mA/um; 34.7 uA a cut | 0.79 mA/um; 82 uA a cut |
+| Worst signal junction (tail_n at its spine) | 0.7 um; 4 cuts | 208.3 | 52.1 uA a cut | 82 uA a cut |
+| Worst signal stub (mtn's drain strips on tail_n; mdn_dum's drain on dum) | 0.26 um metal2; 2 cuts at each end | 104.2; 100 | 52.1 and 50 uA a cut | 82 uA a cut |
+
+The drop was worked out on a resistor model of the two spines and every supply track crossing them, with the stub currents of each device split over its source strips and both spines fed at their foot, at 0.125 Ohm/sq for metal1 and metal2 (Magic's technology file for the kit). The largest drop is 5.0 mV on vdd at the top of the spines, and it is common to every device on a track. Between matched devices the worst is mbot_a against mbot_b, 107.5 uV, because mtn and the bias devices load the left half of channel 1. Added by hand to mbot_a's source in the extracted netlist, it moves dum - out from -0.228 to -0.385 mV at ff_hot. mtop_a and mtop_b differ by 12.9 uV, the source arrays' output and replica units by under 1 uV, and mr1_src sits 41 uV below the up output units. Fed from the left spine only, mtop_a and mtop_b would differ by 194 uV.
+
+### Coupling on out and dum
+
+From build/lo_cp_extracted.spice at commit 757ad9a, out couples to the nets that both of them pass in the same way: up_d (8.4 fF against dum's 8.0), tail_n (4.7 and 5.2), tail_p (3.9 and 4.9) and dn_d (3.1 and 2.8). out and dum couple to each other by 3.7 fF. dum also lies beside its own buffer devices, where its drain strips alternate with ft_b (21.2 fF) and fb_b (14.7 fF) and pass the gates on vcp (5.6 fF) and vcn (4.4 fF), which out has no counterpart for. Leaving out the supplies and each other, out couples to 35.9 fF of signal nets and dum to 76.8 fF.
 
 ## Loop filter (lo_lpf)
 

@@ -12,6 +12,16 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **iref compliance.** pfet_01v8 needs about 1.19 V of gate drive for 10 uA at ss_cold, so a cascode biased through a resistor would have left iref near 0.2 V, below the compliance of the lo_bias sink. The iref node is the PMOS diode itself, at 0.43 V at ss_cold and 1.08 V at ff_hot.
 
+## Pump core layout
+
+**PFD pulse lost on the gate lines.** The first redraw took up, upb, dn and dnb down to the bottom edge on spines of their own, about 150 um of metal2 side by side. up and upb then carried 46 and 48 fF with 18.9 fF between them (6.5 and 6.8 fF before), and in the lock bench's PFD deck at tt the reset pulse on up no longer crossed half the supply, so the measure failed and the bench stopped. Each of the four now runs along its one track to the left edge and is labelled there: 14 to 19 fF, and the deck's overlap is 286 ps (303 ps with the first drawing).
+
+**Unequal feed from the two sides.** With the vdd and vss spines outermost on the left, past about 20 um of signal spines, and right beside the rows on the right, the drop was not symmetric about the rows' axis. On the track of channel 5 alone mtop_a's sources sat 123 uV below mtop_b's, and mbot_a's 202 uV above mbot_b's on channel 1. The supply spines are now the innermost on the left and mirrored about the axis on the right, which brings the whole network (spines included) to 12.9 uV on mtop and 107.5 uV on mbot.
+
+**Via arrays at the end of a spine.** A spine that ended flush with its last track left the via array there with 0.055 um of metal2 beyond the cuts (met2.5 in Magic, m2.5 in KLayout). Spines and tracks now run 0.2 um past the last junction. The shield spines beside out and dum were cut to out's length at first although vss tracks above it still placed arrays on them, which gave the same error, so a shield spine now takes the longer of the two lengths.
+
+**Shields lost in the track table.** Two vss shields in one group of a channel shared a name, so the second overwrote the first and three of the intended shields were never drawn. No check caught it, since a missing shield breaks neither DRC nor LVS. Tracks of the same name in one group now get their own keys.
+
 ## VCO and LO buffers
 
 **Stalled ring at ss_hot.** With keepers at one eighth of the input inverter, the ring sat still at vctrl = 0 with ph0 and ph2 at 1.04 V on both sides and ph1 and ph3 at 0.18 V. This is the alternate high/high and low/low state of an even ring. The keeper NMOS now outdrives the weak input PMOS about 7 to 1, so the state collapses, and the startup bench releases the ring from both polarities of it.

@@ -48,7 +48,7 @@ The loop takes up such an offset with about 2 mV of vctrl, and the lock test rea
 - preset_v is vctrl at the end of 5 us of reset from an empty filter, drift_mv the move of vctrl in 100 ns of reset from 0.8 V, and leak_na the largest current between lo_preset and the filter with rst_n high, over 0 V to vdd in 10 mV steps.
 - miscount is the largest departure of the VCO cycles per div_out period from N, sign kept, over every division after the first one that follows reset (14 to 23 divisions over the ramp). The script also prints the lowest and highest VCO frequency over single divisions, so the run shows that it reached the floor and the ceiling.
 
-The measurement scripts have tcltest cases in tests/cases/ with known answers, worst-case picks in both orders, and missing or garbled input.
+The measurement scripts have tcltest cases in tests/cases/ with known answers, worst-case picks in both orders, and missing or garbled input. `make unit` runs them and also reads the labels of build/lo_cp.gds (scripts/pin_edges.py through KLayout's Python module): every port of lo_cp must have a label within 1 um of the cell's boundary, and a small GDS drawn by the test shows that a label 3 um inside and a missing one are caught.
 
 ## Model against the transistor loop
 
@@ -67,7 +67,7 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 | divider_pbit (lo_pll) | p[1] and p[2] swapped in rtl/lo_divider.sv | divider_bench | 29256 failures |
 | vco_low (lo_pll) | Mvi, the V-to-I's input device, drawn as nfet_01v8_lvt | vco_low at ff_hot | 444.6 MHz at 0.5 V against 400 (320.0 as drawn) |
 | replica_width (lo_cp) | the down reference units drawn 16 um wide in place of 20 | cp_mismatch | -22.1 to -22.4% at every corner, against 3 |
-| missing_via (lo_cp) | one via left out of the drawn core | lvs | 37 nets in the layout against 36, dum's MIM top plate cut off |
+| missing_via (lo_cp) | the via2 that brings the MIM top plates onto the dum spine left out | lvs | 37 nets in the layout against 36, dum's MIM top plate cut off |
 
 The architecture's own case for vco_low, the V-to-I with half its degeneration, is caught by no row: at 0.5 V the V-to-I is near its threshold, so f_low_mhz moves by at most 3.3 MHz, and the steeper curve only helps vco_high (scratch runs of the vco bench at the five corners, degeneration at L = 24.5 um). The LVT slip moves the curve's turn-on point instead. The model bench is too long to run as a fault, so its figures under the slip were read from its VCO deck alone (benches/model_vco.sp through `signoff sim`, on a patched copy, with the model bench's own lock-point arithmetic):
 
