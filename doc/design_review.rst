@@ -9,7 +9,8 @@ Rows S1 to S3 come from a second reading of the plan and the
 specification, and rows L1 to L5 from runs on the landed design. Rows T1
 to T7 come from a review of the second and third landings with scratch
 runs on a copy, and rows P1 to P4 from a reading of the changed plan that
-followed it; T2 to T6 are still open and have no row yet.
+followed it; T2 to T6 are still open and have no row yet. Rows T9 to
+T12 come from a layout review of the drawn pump core.
 
 .. list-table::
    :header-rows: 1
@@ -238,6 +239,65 @@ followed it; T2 to T6 are still open and have no row yet.
        kept out of the mapping.
      - make presc-probe at ss_cold and ff_cold; flow_half_ceiling
        (+0.288 ns at ss_cold); divider_bench, divider_reset, divider_pbit
+   * - T9
+     - lo_cp's supply tracks were 0.32 um and joined their spines through
+       one via1: row 6 (568 uA at tt) was fed through one cut on vdd and
+       row 2 (599 uA) returned through one on vss, against 0.29 mA per
+       cut at 90 C in the kit's LEF. The feeds from one side moved dum -
+       out by -1.5 mV, which a capacitance-only extraction cannot show.
+     - electromigration, offset
+     - Supply tracks of 1.0 and 1.5 um with 18 and 24 cuts at each end,
+       2 um spines on both sides mirrored about the rows' axis, two cuts
+       on every stub onto a track of 0.7 um or more. At ff_hot and 125 C
+       the busiest supply cut carries 25.2 uA and the busiest cut of all
+       52.1 uA (tail_n), against 82 uA after derating. The worst drop
+       between matched devices is 107.5 uV (mbot_a against mbot_b), which
+       moves dum - out by -0.16 mV.
+     - current and drop table in doc/design.md (operating point of the
+       extracted core at ff_hot, 125 C); ``signoff run
+       signoff/lo_cp.toml`` at commit 757ad9a, SIGNOFF PASS, cp_mismatch
+       -0.13 to -0.18%
+   * - T10
+     - up, upb, dn and dnb were labelled 21 to 54 um inside lo_cp, under
+       the MIM, so their routes were not in the extraction and a router
+       could not reach them.
+     - integration
+     - Every port is labelled 0.16 um from the cell's edge. vdd, vss,
+       iref, out and dum end on their spines at the bottom edge (vdd and
+       vss on both supply spines), and up, upb, dn and dnb run along
+       their own tracks to the left edge, up beside upb and dn beside
+       dnb, with 14 to 19 fF each in the extraction.
+     - tests/cases/lo_cp_pins.test in ``make unit`` (every port label
+       within 1 um of the boundary); LVS, 9 ports matched
+   * - T11
+     - Tracks were sorted by name, so out ran beside mid_a (11.1 fF) and
+       tail_n (7.9 fF) and dum beside vbn (9.9 fF), and dum's down-switch
+       track was 44 um long with eight crossings against out's 39 um with
+       one. mtop_a and mtop_b, and mbot_a and mbot_b, had no dummies and
+       only mtop_b faced the well edge. The core script was a placer and
+       channel router of about 420 lines.
+     - symmetry, and a router in a core script
+     - The tracks of each channel and the spines are tables in
+       layout/lo_cp.tcl (308 lines; the device cells, stubs and
+       capacitor are helpers in layout/lo_cp_draw.tcl), and nothing
+       chooses a route. out and dum have 0.7 um tracks in the same five
+       channels, drawn to the same span with vss shields below, between
+       and above them, and side by side spines of one length between
+       shields. The buffer's loads sit mirrored about the axis between
+       end dummies in rows 2 and 6 (mtp moved to row 5).
+     - extracted coupling in doc/design.md: up_d 8.4 and 8.0 fF on out
+       and dum, tail_n 4.7 and 5.2, tail_p 3.9 and 4.9, dn_d 3.1 and 2.8,
+       out to dum 3.7 fF (8.6 before); LVS with the new dummies
+   * - T12
+     - ``load lo_cp`` read a stray lo_cp.mag from the working folder into
+       the GDS (shown with a planted 2 x 2 um shape).
+     - build hygiene
+     - Both Magic scripts work in their own scratch folder under build/,
+       emptied at the start, and stop with an error when a lo_cp.mag lies
+       there or in the folder make runs from.
+     - ``make -B layout`` with an empty lo_cp.mag planted in the
+       project's root, and again in build/lo_cp_cells: both stop with
+       "stray ... remove it" and leave no GDS
    * - P1
      - Without the model's loops CI still came to about 553 core-minutes,
        69 minutes on 8 cores at perfect packing, and two cores cannot
