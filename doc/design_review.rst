@@ -278,7 +278,7 @@ T12 come from a layout review of the drawn pump core.
        channel router of about 420 lines.
      - symmetry, and a router in a core script
      - The tracks of each channel and the spines are tables in
-       layout/lo_cp.tcl (308 lines; the device cells, stubs and
+       layout/lo_cp.tcl (310 lines; the device cells, stubs and
        capacitor are helpers in layout/lo_cp_draw.tcl), and nothing
        chooses a route. out and dum have 0.7 um tracks in the same five
        channels, drawn to the same span with vss shields below, between

@@ -27,7 +27,7 @@ cd $scratch
 set row(1) [units n 20 2 vbn vss {U R U U U R U B U R U U U R U} {
     U {mdn_src dn_s} R {mr2_src r2_n} B {mbp_nsrc bp_n}}]
 
-# Bias NMOS, buffer mirror about the row's centre between end dummies, down switches
+# Bias NMOS, buffer mirror about the cell's axis between end dummies, down switches
 set row(2) [list \
     {mbn_ref n 5 0.5 1 vbn_b vbn_b vss vss} \
     {mgn_tri n 1.2 1 1 gn_x vcn vss vss} \
@@ -89,8 +89,8 @@ set rows 7
 set arrays {1 4 7}
 set wells {4 tail_p 5 vdd 6 vdd 7 vdd}
 
-# Devices placed on each row's axis: the buffer group's centre in row 2,
-# the row's own centre elsewhere
+# Every row is centred on the cell's axis, row 2 by its buffer group
+# (devices 7 to 12, dummy to dummy)
 array set axis {2 {7 12}}
 
 # Tracks in each channel, bottom to top. Channel c lies between rows c and
@@ -127,6 +127,7 @@ set rowMargin [um 0.5]
 
 load lo_cp
 
+# Rows, each placed on the cell's axis
 for {set r 1} {$r <= $rows} {incr r} {
     lassign [lay $row($r) [expr {$r in $arrays}]] placed($r) width($r) height($r)
 }
@@ -180,6 +181,7 @@ for {set c 0} {$c <= $rows} {incr c} {
 }
 set coreTop $y
 
+# Spine columns
 set spines [concat [columns $leftSpines [expr {$rowsLeft - [um 1.2]}] -1] \
     [columns $rightSpines [expr {max($rowsRight, 2 * $centre - $rowsLeft) + [um 1.2]}] 1]]
 
