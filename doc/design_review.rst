@@ -280,8 +280,8 @@ T12 come from a layout review of the drawn pump core.
      - The tracks of each channel and the spines are tables in
        layout/lo_cp.tcl (310 lines; the device cells, stubs and
        capacitor are helpers in layout/lo_cp_draw.tcl), and nothing
-       chooses a route. out and dum have 0.7 um tracks in the same five
-       channels, drawn to the same span with vss shields below, between
+       chooses a route. out and dum have five 0.7 um tracks each, side
+       by side in channels 1, 3, 4 (two) and 5, drawn to the same span with vss shields below, between
        and above them, and side by side spines of one length between
        shields. The buffer's loads sit mirrored about the axis between
        end dummies in rows 2 and 6 (mtp moved to row 5).

@@ -50,7 +50,7 @@ The wiring is written out in the script as a table of tracks for each channel. C
 
 vdd and vss each have a 2 um spine on both sides of the rows, innermost on the left and mirrored about the rows' axis on the right, and every supply track runs from one to the other. A mirrored pair such as mtop_a and mtop_b is therefore fed from the same distance on both sides.
 
-out and dum are drawn as a pair. They have 0.7 um tracks in the same five channels (1, 3, 4 twice and 5), each pair of tracks drawn to the same span, and vss shields lie below, between and above them. out's track in channel 5 has no stub and stands opposite dum's, which serves mct_b. Their spines are the innermost signal spines, again with a vss shield on each side, and are drawn to the same length, so every track that crosses one crosses the other.
+out and dum are drawn as a pair. Each has five 0.7 um tracks, in channels 1, 3, 4 (two) and 5, side by side with its partner and drawn to the same span, and vss shields lie below, between and above them. out's track in channel 5 has no stub and stands opposite dum's, which serves mct_b. Their spines are the innermost signal spines, again with a vss shield on each side, and are drawn to the same length, so every track that crosses one crosses the other.
 
 ### Ports
 
