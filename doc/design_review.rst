@@ -255,7 +255,7 @@ T12 come from a layout review of the drawn pump core.
        moves dum - out by -0.16 mV.
      - current and drop table in doc/design.md (operating point of the
        extracted core at ff_hot, 125 C); ``signoff run
-       signoff/lo_cp.toml`` at commit 757ad9a, SIGNOFF PASS, cp_mismatch
+       signoff/lo_cp.toml`` at commit f71b4f3, SIGNOFF PASS, cp_mismatch
        -0.13 to -0.18%
    * - T10
      - up, upb, dn and dnb were labelled 21 to 54 um inside lo_cp, under
