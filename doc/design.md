@@ -95,6 +95,15 @@ The drop was worked out on a resistor model of the two spines and every supply t
 
 From build/lo_cp_extracted.spice at commit 757ad9a, out couples to the nets that both of them pass in the same way: up_d (8.4 fF against dum's 8.0), tail_n (4.7 and 5.2), tail_p (3.9 and 4.9) and dn_d (3.1 and 2.8). out and dum couple to each other by 3.7 fF. dum also lies beside its own buffer devices, where its drain strips alternate with ft_b (21.2 fF) and fb_b (14.7 fF) and pass the gates on vcp (5.6 fF) and vcn (4.4 fF), which out has no counterpart for. Leaving out the supplies and each other, out couples to 35.9 fF of signal nets and dum to 76.8 fF.
 
+### Block and loop figures with this drawing
+
+| Run (scratch, `signoff sim signoff/lo_pll.toml`, at commit 757ad9a) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| cp: mismatch_pct (%) | -0.137 | -0.145 | -0.134 | -0.177 | -0.173 |
+| cp: 3 sigma of 30 samples (%) | -2.91 to 3.87 | | | | |
+| buffer: pm_deg | 83.4 | 84.9 | 83.5 | 83.4 | 81.6 |
+| lock at N = 45: lock_cycles, ripple_mv, pulse_ps, power_mw, lock_error_pct | 35, 1.99, 260, 4.089, 11.43 | | | | |
+
 ## Loop filter (lo_lpf)
 
 R1 is two 3.6 kOhm res_high_po segments in parallel (about 1.8 kOhm) in series with C1, 700 pF, and C2 is 45 pF, all to vss. Both capacitors are cap_mim_m3_1 in 30 x 30 um units, 414 units and about 373,000 um2 in all.
