@@ -97,7 +97,7 @@ From build/lo_cp_extracted.spice at commit 757ad9a, out couples to the nets that
 
 ### Block and loop figures with this drawing
 
-| Run (scratch, `signoff sim signoff/lo_pll.toml`, at commit 757ad9a) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+| Scratch run of `signoff sim signoff/lo_pll.toml` on the core as drawn at commit 757ad9a (later commits change only comments) | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
 | cp: mismatch_pct (%) | -0.137 | -0.145 | -0.134 | -0.177 | -0.173 |
 | cp: 3 sigma of 30 samples (%) | -2.91 to 3.87 | | | | |
