@@ -33,7 +33,8 @@ presc-probe: all
 	  > $(BUILD)/presc_probe.toml
 	signoff sim $(BUILD)/presc_probe.toml presc_probe --corner ss_cold,ff_cold --at n=41 --at late_ps=$${LATE:-0} -j 2 --out $(BUILD)/signoff/presc_probe
 
-unit:
+# the pin check reads the drawn core
+unit: layout
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, whole. lo_pll takes every core. The
@@ -83,7 +84,7 @@ netlists: $(NETLISTS)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 layout: $(BUILD)/lo_cp.gds $(BUILD)/lo_cp_extracted.spice
 
-$(BUILD)/lo_cp.gds: layout/lo_cp.tcl | $(BUILD)
+$(BUILD)/lo_cp.gds: layout/lo_cp.tcl layout/lo_cp_draw.tcl | $(BUILD)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@ || { echo "Magic wrote no GDS for lo_cp"; exit 1; }
