@@ -81,8 +81,8 @@ The lock bench's two rows are ngspice's own CPU, which each run prints. The othe
     make lock      # the whole loop at tt, N = 45, with its figures
     make lock-zero # lock from 0 V after a 5 us reset, N = 50, every corner (lo_preset charging the filter)
     make layout    # the drawn pump core, build/lo_cp.gds, and its netlist with parallel units merged
-    make test      # tcltest cases, then signoff run on every configuration in signoff/
-                   # (lo_pll on every core; lo_pll_powerup, then lo_cp, beside it on two)
+    make test      # signoff run on every configuration in signoff/, with the tcltest cases
+                   # (lo_pll on every core; the tcltest cases, and lo_pll_powerup then lo_cp, beside it)
     make presc-probe # the prescaler's sampling edge at the VCO ceiling, ss_cold and ff_cold, outside CI
     make crossed   # block benches at eight crossed corners, outside CI (doc/verification.md)
     make datasheet # doc/datasheet.md and its plots from the last whole run in build/signoff
