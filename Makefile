@@ -38,9 +38,9 @@ unit: layout
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, whole. lo_pll takes every core. The
-# power-up runs are the longest of CI, so they start at once beside it on two
-# cores of their own, and lo_cp follows them there; their output is kept in
-# build/ and printed whole once every run has ended.
+# power-up runs are the longest of CI, so they start at once beside it, and
+# so does lo_cp; their output is kept in build/ and printed whole once every
+# run has ended.
 MAIN := signoff/lo_pll.toml
 SIDE := signoff/lo_pll_powerup.toml signoff/lo_cp.toml
 OTHERS := $(filter-out %.limits.toml $(MAIN) $(SIDE),$(wildcard signoff/*.toml))
@@ -48,14 +48,15 @@ CORES := $(shell nproc)
 signoff: all
 	@for config in $(MAIN) $(SIDE); do test -f $$config || { echo "no $$config"; exit 1; }; done
 	@test -z "$(OTHERS)" || { echo "configurations not scheduled: $(OTHERS)"; exit 1; }
-	@status=0; \
+	@status=0; side=""; \
 	$(if $(WITH_UNIT),tclsh tests/all.tcl > $(BUILD)/unit.log 2>&1 & unit=$$!;) \
-	( side=0; for config in $(SIDE); do signoff run -j 2 $$config || side=1; done; exit $$side ) \
-	  > $(BUILD)/signoff_side.log 2>&1 & side=$$!; \
+	for config in $(SIDE); do \
+	  signoff run -j 2 $$config > $(BUILD)/signoff_$$(basename $$config .toml).log 2>&1 & side="$$side $$!"; \
+	done; \
 	signoff run -j $(CORES) $(MAIN) || status=1; \
 	$(if $(WITH_UNIT),wait $$unit || status=1; cat $(BUILD)/unit.log;) \
-	wait $$side || status=1; \
-	cat $(BUILD)/signoff_side.log; \
+	for job in $$side; do wait $$job || status=1; done; \
+	for config in $(SIDE); do cat $(BUILD)/signoff_$$(basename $$config .toml).log; done; \
 	exit $$status
 
 # the tcltest cases run beside the sign-off, and their report comes before
