@@ -40,7 +40,7 @@ set wr_vecnames
 * fb offsets in seconds, positive with fb late (up wider). Each offset is
 * held for one period, the first three periods at zero let the bias and the
 * idle branch settle after reset. Holding each offset for two periods and
-* measuring the second moved no charge by more than 0.15 fC at tt.
+* measuring the second moved no charge by more than 0.16 fC at tt.
 compose offsets values (-1n) (-0.5n) (-0.2n) (-0.1n) (-50p) (-40p) (-30p) (-20p) (-10p) 0 10p 20p 30p 40p 50p 0.1n 0.2n 0.5n 1n
 let steps = length(offsets)
 let period = 100n

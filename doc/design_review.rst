@@ -9,7 +9,7 @@ Rows S1 to S3 come from a second reading of the plan and the
 specification, and rows L1 to L5 from runs on the landed design. Rows T1
 to T7 come from a review of the second and third landings with scratch
 runs on a copy, and rows P1 to P4 from a reading of the changed plan that
-followed it; T2 to T6 are still open and have no row yet.
+followed it; T2 to T5 are still open and have no row yet.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +225,25 @@ followed it; T2 to T6 are still open and have no row yet.
        power-up runs beside lo_pll at once.
      - CI run on a clean clone, wall time and core-minutes with their
        split (README); ff_cold window table (doc/design_notes.md)
+   * - T6
+     - lo_pfd drove the 60 fF up switch pair with inverters sized for
+       15 fF: up and upb took 245 to 433 ps from 10 to 90% against 146
+       to 238 ps for dn and dnb, up peaked at 90 to 96% of the supply
+       inside the pulse, the gain near zero phase error was 1.9 to 2.3
+       times Icp / 2 pi, and the net charge crossed zero 28 to 66 ps
+       from zero offset. No bench measured charge per cycle.
+     - offset and gain error, dead zone unmeasured
+     - Every line has two stages (1.68/0.84 um, then 8.4/3.36 um) and a
+       dummy of the other pump half's switch gates, so all four lines
+       drive the same 70 fF. The pfd_cp bench integrates the pump's
+       charge per cycle into vctrl held at the lock level, fb offset
+       from -1 to 1 ns, with project rows on the gain near zero, the
+       null offset, the least step and the charge at 1 ns either way.
+     - pfd_cp bench at every corner (rows pfd_gain, 1.18 to 1.24;
+       pfd_null, -3.9 to -2.3 ps; pfd_dead_zone, 1.00 to 1.14;
+       pfd_charge_late, 102.7 to 103.8 fC; pfd_charge_early, -103.0
+       to -101.6 fC); lock bench at tt, N = 45 (38 cycles, model 39,
+       ripple 1.58 mV, pulse_ps 319, 4.094 mW)
    * - T7
      - The flow held mod1 and p0q to one VCO period after fo, but
        lo_presc takes them on the VCO edge that raises fo next; the

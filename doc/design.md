@@ -135,7 +135,28 @@ Every ring node drives the same first two inverters (2/4 and 4/8 um), so all eig
 
 ## PFD (lo_pfd)
 
-Two static flip-flops of six NAND gates each, with D held high, are clocked by identical two-inverter buffers on ref and fb. A NAND of their outputs, one inverter and a NOR with the inverted rst_n drive the common clear, which gives a reset pulse of 265 to 585 ps over the corners. rst_n low holds both outputs at 0, so both pump sources park in dum. Each output leaves through an inverter on the true side and an always-on transmission gate on the complement side, then through equal drivers, so that up and upb cross within about 15 ps.
+Two static flip-flops of six NAND gates each, with D held high, are clocked by identical two-inverter buffers on ref and fb. A NAND of their outputs, one inverter and a NOR with the inverted rst_n drive the common clear. With ref and fb rising together, up and dn overlap for 250 to 488 ps over the corners (the model's reset_ps), and the longer pulse, dn, lasts 268 to 571 ps, inside the 200 to 600 ps budget (benches/model_pfd.sp at each corner, scratch runs under signoff's header for the corner at commit ded2b35; the first drivers gave 223 to 434 ps and 301 to 601 ps). rst_n low holds both outputs at 0, so both pump sources park in dum.
+
+Each flop output splits into an inverter and an always-on transmission gate, held together by weak keepers, so that the true and complement lines cross within about 15 ps. Every one of the four lines then passes two inverters, 1.68/0.84 um and 8.4/3.36 um, into about 70 fF. The loads differ in the pump: up and upb each drive a 32 um PMOS switch pair, dn and dnb an 8 um NMOS pair. So that all four lines are the same circuit into the same load, each also carries a dummy of the other pump half's switch gates inside lo_pfd (an 8 um NMOS on up and upb, a 32 um PMOS on dn and dnb, with source, drain and bulk on their rail). The dummies cost about 4 uW at 10 MHz.
+
+The first drivers were single 1.68/0.84 um inverters sized for about 15 fF, which left the up pair's 60 fF with edges nearly twice as slow as the down pair's. The pfd_cp bench (Verification, "Other figures") then showed what the loop sees: the gain near zero phase error was about twice Icp / 2 pi, and the net charge crossed zero 28 to 66 ps away from zero offset. The table compares the two at every corner, from scratch runs of `signoff sim signoff/lo_pll.toml pfd_cp --corner` at each corner with the extracted lo_cp and vctrl held at the corner's lock level for N = 45 (the first drivers on the tree of commit d979090 with the bench added, the new ones at commit ded2b35).
+
+| Corner | 10 to 90% edge, up / dn pair (ps) | Least swing (% of vdd) | Gain near zero (times Icp) | Null offset (ps) | Least 10 ps step (times Icp) | Charge at fb -1 / +1 ns (fC) |
+|---|---|---|---|---|---|---|
+| tt, first drivers | 287 / 172 | 93.8 | 2.22 | 47.9 | 1.90 | -126.0 / 101.5 |
+| tt, now | 87 / 95 | 101.2 | 1.20 | -2.3 | 1.13 | -101.8 / 102.8 |
+| ss_cold, first drivers | 433 / 238 | 90.0 | 1.97 | 28.0 | 1.60 | -136.8 / 102.2 |
+| ss_cold, now | 118 / 122 | 101.8 | 1.24 | -3.8 | 1.10 | -103.0 / 103.4 |
+| ss_hot, first drivers | 364 / 221 | 93.1 | 2.04 | 55.0 | 1.94 | -130.2 / 102.0 |
+| ss_hot, now | 113 / 127 | 101.1 | 1.19 | -3.9 | 1.12 | -101.7 / 103.8 |
+| ff_cold, first drivers | 245 / 146 | 90.2 | 2.26 | 40.4 | 2.04 | -122.7 / 101.9 |
+| ff_cold, now | 71 / 76 | 101.0 | 1.24 | -2.9 | 1.00 | -101.8 / 102.7 |
+| ff_hot, first drivers | 253 / 161 | 92.6 | 1.90 | 66.2 | 1.69 | -122.6 / 101.2 |
+| ff_hot, now | 80 / 94 | 100.6 | 1.18 | -3.3 | 1.14 | -101.6 / 103.5 |
+
+A swing above 100% is the overshoot that the switch gates couple back. Both halves of the table come from the same deck, except that the runs with the first drivers laid their grid of breakpoints every 20 ps over the whole edge window, which with the new drivers gave the same charges within 0.2 fC at tt. The gain near zero still reads about 1.2 times the pump current, and falls back to the pump current beyond about 200 ps of offset. We have not found the cause. It is inside the pfd_gain row's band of 0.8 to 1.5, which keeps the sampled loop's margins (the row's reason gives the arithmetic).
+
+In the loop at tt and N = 45 (scratch run of `signoff sim signoff/lo_pll.toml lock --corner tt --at n=45` at commit ded2b35) the new drivers locked at cycle 38 against the model's 39 (lock_error_pct 2.63), with 1.58 mV of ripple, a 319 ps reset pulse (pulse_ps) and 4.094 mW. The CI run at commit 2db4613, with the first drivers, gave 35 against 39 cycles (11.43%) and 4.087 mW there. The loop now follows the model, whose detector is linear, more closely, which fits the lower gain near zero.
 
 ## Prescaler (lo_presc)
 

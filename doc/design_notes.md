@@ -34,6 +34,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Complement crossing late.** With a 0.84 um PMOS in the transmission gate, upb fell 22 ps after up rose. A 1.26 um PMOS brings both edges within 14 ps at tt.
 
+**PFD drivers sized for the wrong load.** Every output line had one 1.68/0.84 um driver, sized for about 15 fF of switch gate, but the up pair's switches present about 60 fF and the down pair's about 20 fF. On the pfd_cp bench (vctrl held at the lock level for N = 45, extracted lo_cp) up and upb took 245 to 433 ps from 10 to 90% against 146 to 238 ps for dn and dnb, up peaked at 90 to 96% of the supply inside the pulse, the detector's gain near zero phase error was 1.9 to 2.3 times the pump current, and the net charge crossed zero 28 to 66 ps from zero offset. Every line now has two stages (1.68/0.84 um, then 8.4/3.36 um), and each carries a dummy of the other pump half's switch gates, so that all four drive the same 70 fF. The edges are 71 to 127 ps at every corner and match within 14 ps, every line reaches its rail, the gain near zero is 1.18 to 1.24 and the zero crossing lies within 4 ps of zero offset.
+
+**Charge per cycle from a held node set no time step.** The first pfd_cp runs, with a 0.5 ns step bound, gave charges that moved by several fC from one 10 ps offset to the next and even backwards, since the current into a voltage source is no state that the truncation error checks, and trapezoidal integration rang on it. Gear integration stopped the ringing, and a 10 ps bound on the whole run gave a smooth curve but took 11 CPU-minutes. The deck now lays a repeated grid of breakpoints over the edges of each period (a PWL source of zero volts, every 20 ps where the fine offsets and the reset fall), which gave the same charges within 0.8 fC for a fifth of the CPU, and the bench takes 64 to 81 CPU-seconds a corner.
+
 **Prescaler toggled on every clock near the VCO floor.** At ff_hot with vctrl = 0 (VCO at 250 MHz, clk high for about 2 ns) the divchain deck counted 20 VCO cycles a division at N = 41, and so did sf at vctrl = 0.4 V. The internal nodes showed why. After a rising clk edge flop A's output na fell, which turned on the first stage's data PMOS and joined its middle node a1s, still at vdd from the low phase, to the floating a1. Charge sharing lifted a1 from 0 to 0.68 V. With the low ff threshold at 125 C, the evaluate device then drained the precharged a2 from 2.15 to 0.74 V within 0.7 ns, and na went high again before clk fell. The flop toggled twice per clock, so fo followed clk. At higher VCO frequencies the high phase ended first, which is why the ceiling counted right.
 
 At ff_cold the threshold is higher, so a2 sagged more slowly and sat near the next stage's switching point when clk fell. The outcome then hung on step control. In a scratch run at 263 MHz and N = 47, the loop's settings (bypass, KLU, xtrtol = 7, 50 ps bound) gave 29 to 33 VCO cycles a division, and a 10 ps bound without bypass gave 47. This was the no-lock at ff_cold: the loop settled near 30 times the reference.

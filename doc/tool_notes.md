@@ -20,6 +20,10 @@ Facts about the tools that cost time to find here, beside the ones the team alre
 - Each sky130 transistor adds about five equations (its internal nodes), and costs load and factoring time whether it switches or not: on the whole loop an idle extra copy of the PFD's 104 transistors made a run 67% slower. Fewer instances is the first speed-up.
 - Magic's `ext2spice merge conservative` merges extracted devices that share all four nets and their size into one with `M=`, and gives it the first unit's diffusion areas. The sky130 models draw mismatch with an area of w l mult and ignore M, so a merged device needs `mult=` equal to its M, or a mismatch run gives the whole group one unit's mismatch. On the pump core it left 48 transistors of 163, and the loop ran within 0.74 mV of the unmerged netlist. signoff accepts such a netlist as `extracted =` once it matches the schematic.
 - trtol 14 (`set xtrtol=14`) takes a third fewer timepoints than 7 on the whole loop, with the lock figures within a cycle. A ring's simulated frequency moves with trtol by up to about 1% (against trtol 1, at 7 and at 14 alike).
+- `compose v values -1n -0.5n` reads a run of negative values as one subtraction (-1.5n). Put each negative value in parentheses.
+- `alter @v1[pwl] = [ $&vec ]` sets a PWL from a vector, but stops with "alter: too many args" somewhere between 400 and 1000 numbers. A PWL altered while a transient is stopped sets no breakpoints after `resume`; one altered before the run with `alter @v1[r] = 0` repeats its breakpoints every repetition, which makes a zero-volt PWL a cheap grid of breakpoints over chosen windows.
+- The current through a voltage source that holds a node is no state that the truncation error checks, so it sets no step. With a 0.5 ns bound its integral over a pump pulse was off by several fC, and trapezoidal integration rang on it (alternating signs from step to step); gear stopped the ringing.
+- A transient that needed gmin stepping for its operating point printed "Too many iterations without convergence" at its first `stop when`, and resumed from it as from every later stop.
 
 ## signoff
 

@@ -11,6 +11,7 @@ Stimulus and loads that several benches share are written once under spice/ and 
 | preset | lo_bias, lo_preset and lo_lpf, three copies | rst_n low for 5 us from an empty filter; rst_n low for 100 ns from 0.8 V; rst_n high with the preset's output swept from 0 V to vdd | preset_v, drift_mv, leak_na |
 | cp | lo_bias, lo_cp and lo_lpf, out forced over 0.5 to 1.1 V | up alone, then dn alone, steered to out | mismatch_pct, icp_ua |
 | cp (lo_cp.toml) | lo_cp alone | iref sunk by 10 uA with 10 MOhm, out forced over 0.5 to 1.1 V, switch gates from 1 kOhm | mismatch_pct, icp_ua |
+| pfd_cp | lo_bias, lo_pfd, lo_cp and lo_lpf wired as in the macro, with its wire loads (spice/lo_wires.spice) | vctrl held at the corner's lock level for N = 45; ref and fb from 50 Ohm with 0.5 ns edges, fb offset by -1, -0.5, -0.2, -0.1 ns, -50 to 50 ps in 10 ps steps, 0.1, 0.2, 0.5 and 1 ns, one reference period each after three at zero | q_m1000_fc, q_p1000_fc and three more points, gain_ratio, null_offset_ps, step_ratio_min; swing_pct, up_edge_ps, dn_edge_ps and overlap_ps at zero offset |
 | buffer | lo_bias and lo_cp idle, out driven with its filter | AC on out at 0.5 to 1.1 V in 0.05 V steps; 120 uA forced into and out of dum | pm_deg, track_mv |
 | vco | lo_bias, lo_vco, lo_lobuf | vctrl from 0 V to vdd in 0.1 V steps | f_low_mhz, f_high_mhz, f_max_mhz, kvco |
 | iq | lo_bias, lo_vco, lo_lobuf | vctrl searched to give 450 MHz in each sample | error_deg |
@@ -41,6 +42,7 @@ The loop takes up such an offset with about 2 mV of vctrl, and the lock test rea
 ## Other figures
 
 - mismatch_pct is 100 (Iup - Idn) over their mean, at the output voltage where it is largest in magnitude, sign kept. The extracted netlist renames the devices, so the pump's saturation margins are no longer read from their vds and vdsat. A source that left saturation would show as a sagging current and so in mismatch_pct.
+- The pfd_cp bench integrates the current from the pump into the held vctrl over one reference period (from 50 ns before the ref edge to 50 ns after it) at each fb offset, positive with fb late. The pump current is taken from the 0.5 to 1 ns steps on either side, where the wider pulse runs at full current, and gain_ratio is the least-squares slope of the charge over the offsets within 50 ps of zero, divided by it. null_offset_ps is the offset where the charge passes through zero, interpolated, and step_ratio_min the least charge step between neighbouring 10 ps offsets there, over the pump current times 10 ps, so a dead zone reads near 0. The lock level is the vco bench's 450 MHz point at each corner, written into the deck (0.742 V at tt, 0.839 V at ss_cold, 0.826 V at ss_hot, 0.628 V at ff_hot, 0.700 V at ff_cold). They come from scratch runs of the vco bench at commit d979090 (`signoff sim signoff/lo_pll.toml vco`, each corner), which print the 450 MHz point, and must be taken again when the VCO changes. swing_pct is the least fraction of the supply that up, upb, dn and dnb reach inside the pulse at zero offset, and the edge figures are the slowest 10 to 90% edge of each pair. Because the pump's current into a held node sets no time step, the deck lays a grid of breakpoints over the edges of each period, every 20 ps where the edges of the offsets within 0.2 ns and the reset lie and every 40 ps beside them. A 10 ps step bound on the whole run gave the same charges within 0.8 fC at tt, with the first drivers, for five times the CPU, and holding each offset for two periods moved no charge by more than 0.16 fC.
 - pm_deg is the least phase margin of L = T / (1 - T), T = v(dum) / v(out), over the control range. track_mv is the largest abs(v(dum) - v(out)) with 1.2 x ICP forced either way.
 - kvco is the slope between the control voltages at which the tuning curve first passes 400 and 500 MHz.
 - error_deg is the phase of Q after I minus 90 degrees, from differential zero crossings, averaged over rising and falling crossings.
