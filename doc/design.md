@@ -154,7 +154,7 @@ The first drivers were single 1.68/0.84 um inverters sized for about 15 fF, whic
 | ff_hot, first drivers | 253 / 161 | 92.6 | 1.90 | 66.2 | 1.69 | -122.6 / 101.2 |
 | ff_hot, now | 80 / 94 | 100.6 | 1.18 | -3.3 | 1.14 | -101.6 / 103.5 |
 
-A swing above 100% is the overshoot that the switch gates couple back. Both halves of the table come from the same deck, except that the runs with the first drivers laid their grid of breakpoints every 20 ps over the whole edge window, which with the new drivers gave the same charges within 0.2 fC at tt. The gain near zero still reads about 1.2 times the pump current, and falls back to the pump current beyond about 200 ps of offset. We have not found the cause. It is inside the pfd_gain row's band of 0.8 to 1.5, which keeps the sampled loop's margins (the row's reason gives the arithmetic).
+A swing above 100% is the overshoot that the switch gates couple back. Both halves of the table come from the same deck, except that the runs with the first drivers laid their grid of breakpoints every 20 ps over the whole edge window, which with the new drivers gave the same charges within 0.2 fC at tt. The gain near zero still reads about 1.2 times the pump current, and falls back to the pump current beyond about 200 ps of offset. The switch gates show most of it. In a scratch run at tt that also timed up and dn at half the supply, the pulse that starts later also ends later, by 5 to 8 ps at 50 ps of offset and 8 to 16 ps at 100 ps and beyond, so within 50 ps of zero the widths at the gates differ by 1.15 times the offset. This points at the flops and their clear rather than at the pump, and we have not looked further. It is inside the pfd_gain row's band of 0.8 to 1.5, which keeps the sampled loop's margins (the row's reason gives the arithmetic).
 
 In the loop at tt and N = 45 (scratch run of `signoff sim signoff/lo_pll.toml lock --corner tt --at n=45` at commit ded2b35) the new drivers locked at cycle 38 against the model's 39 (lock_error_pct 2.63), with 1.58 mV of ripple, a 319 ps reset pulse (pulse_ps) and 4.094 mW. The CI run at commit 2db4613, with the first drivers, gave 35 against 39 cycles (11.43%) and 4.087 mW there. The loop now follows the model, whose detector is linear, more closely, which fits the lower gain near zero.
 
