@@ -243,7 +243,8 @@ followed it; T2 to T5 are still open and have no row yet.
        pfd_null, -3.9 to -2.3 ps; pfd_dead_zone, 1.00 to 1.14;
        pfd_charge_late, 102.7 to 103.8 fC; pfd_charge_early, -103.0
        to -101.6 fC); lock bench at tt, N = 45 (38 cycles, model 39,
-       ripple 1.58 mV, pulse_ps 319, 4.094 mW)
+       ripple 1.58 mV, pulse_ps 319, 4.094 mW) and at ss_cold, N = 40
+       (13 cycles, ripple 1.43 mV, pulse_ps 410)
    * - T7
      - The flow held mod1 and p0q to one VCO period after fo, but
        lo_presc takes them on the VCO edge that raises fo next; the

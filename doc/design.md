@@ -158,6 +158,8 @@ A swing above 100% is the overshoot that the switch gates couple back. Both halv
 
 In the loop at tt and N = 45 (scratch run of `signoff sim signoff/lo_pll.toml lock --corner tt --at n=45` at commit ded2b35) the new drivers locked at cycle 38 against the model's 39 (lock_error_pct 2.63), with 1.58 mV of ripple, a 319 ps reset pulse (pulse_ps) and 4.094 mW. The CI run at commit 2db4613, with the first drivers, gave 35 against 39 cycles (11.43%) and 4.087 mW there. The loop now follows the model, whose detector is linear, more closely, which fits the lower gain near zero.
 
+At ss_cold and N = 40 (`signoff sim signoff/lo_pll.toml lock --corner ss_cold --at n=40`, same commit) the loop locked at cycle 13, as in the CI run at commit 2db4613, with 1.43 mV of ripple (1.56 mV there) and a 410 ps reset pulse. The model took 20 cycles against 19 there (lock_error_pct 53.85, where no row reads N = 40).
+
 ## Prescaler (lo_presc)
 
 A two-flop TSPC state machine clocked at the VCO frequency. With A and B as the flop states, the next A is NOR(A, B) and the next B is A and p0 and mod_in, so the cell divides by 3 for one output period when p0 and mod_in are both high, and by 2 otherwise. fo rises on the same clock edge that samples mod_in and p0.
