@@ -135,7 +135,7 @@ Every ring node drives the same first two inverters (2/4 and 4/8 um), so all eig
 
 ## PFD (lo_pfd)
 
-Two static flip-flops of six NAND gates each, with D held high, are clocked by identical two-inverter buffers on ref and fb. A NAND of their outputs, one inverter and a NOR with the inverted rst_n drive the common clear. With ref and fb rising together, up and dn overlap for 250 to 488 ps over the corners (the model's reset_ps), and the longer pulse, dn, lasts 268 to 571 ps, inside the 200 to 600 ps budget (benches/model_pfd.sp at each corner, scratch runs under signoff's header for the corner at commit ded2b35; the first drivers gave 223 to 434 ps and 301 to 601 ps). rst_n low holds both outputs at 0, so both pump sources park in dum.
+Two static flip-flops of six NAND gates each, with D held high, are clocked by identical two-inverter buffers on ref and fb. A NAND of their outputs, one inverter and a NOR with the inverted rst_n drive the common clear. With ref and fb rising together, up and dn overlap for 250 to 488 ps over the corners (reset_ps, from the model bench at ss_cold, ss_hot, ff_cold and ff_hot and from the lock bench's block deck at tt, scratch runs at commit 1e14ec6), and the longer pulse, dn, lasts 268 to 571 ps, inside the 200 to 600 ps budget. The same deck (benches/model_pfd.sp) gave 223 to 434 ps and 301 to 601 ps with the first drivers, in scratch runs under signoff's header for each corner. rst_n low holds both outputs at 0, so both pump sources park in dum.
 
 Each flop output splits into an inverter and an always-on transmission gate, held together by weak keepers, so that the true and complement lines cross within about 15 ps. Every one of the four lines then passes two inverters, 1.68/0.84 um and 8.4/3.36 um, into about 70 fF. The loads differ in the pump: up and upb each drive a 32 um PMOS switch pair, dn and dnb an 8 um NMOS pair. So that all four lines are the same circuit into the same load, each also carries a dummy of the other pump half's switch gates inside lo_pfd (an 8 um NMOS on up and upb, a 32 um PMOS on dn and dnb, with source, drain and bulk on their rail). The dummies cost about 4 uW at 10 MHz.
 
