@@ -223,9 +223,14 @@ T12 come from a layout review of the drawn pump core.
        every tap. The lock deck ends at 90.5 cycles, and its stopping
        check reads only the tail of the wave. The costly corners come
        first in the locked corner list, and make signoff starts the
-       power-up runs beside lo_pll at once.
+       power-up runs and lo_cp beside lo_pll at once, with the tcltest
+       cases. ff_cold's loop and divchain runs take a 20 ps step bound,
+       set from the deck's own temperature and supply (0.75 of the CPU
+       on 1.1 us of the lock deck), and the divchain deck loads fb with
+       the detector's input stage only (0.52 of its CPU).
      - CI run on a clean clone, wall time and core-minutes with their
-       split (README); ff_cold window table (doc/design_notes.md)
+       split (README); ff_cold window tables, the bound's divchain and
+       lock runs at ff_cold (doc/design_notes.md)
    * - T6
      - lo_pfd drove the 60 fF up switch pair with inverters sized for
        15 fF: up and upb took 245 to 433 ps from 10 to 90% against 146
