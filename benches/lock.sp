@@ -12,7 +12,7 @@
 .include $ROOT/spice/lo_pll.spice
 .include $ROOT/spice/lo_divider.spice
 .model lo_divider_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/lo_divider_cosim.vvp"]
-+ delay={vdd < 1.7 ? 770p : vdd > 1.9 ? 230p : 360p}
++ delay={logic_delay}
 
 * supply
 vsup vdd 0 {vdd}

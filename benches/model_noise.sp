@@ -1,6 +1,9 @@
 * gerfalcon-lo noise of the pump, the loop filter and the VCO control path
 
+* The model bench replaces this line with the corner's own lock level,
+* taken from the model's VCO deck at the noise estimate's N.
 .param vlock = 0.8
+.csparam vlockval = {vlock}
 
 * supply and bias, one lo_bias for the pump and the VCO as in the macro
 vsup vdd 0 {vdd}
@@ -57,6 +60,7 @@ htop stage_top 0 vtop 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+print vlockval > noise_point.txt
 
 * pump current, one-sided PSD. Each run gives only its own input the AC
 * drive, so that no other source enters the gain that ngspice divides by.

@@ -7,8 +7,15 @@
 .include $ROOT/spice/loop_options.spice
 .options trtol=14
 
+* Each step starts from an operating point with the ring stalled, and the
+* bias nodes take some 40 ns to reach their level with the ring running
+* (pbias about 13 mV higher at tt). The first cycles run up to 2.6% fast, so
+* every step is measured from 40 ns on, as the loop sees the ring, and the
+* start-up cycles need no skip of their own.
 .csparam vstep = 0.05
 .csparam sweepstep = 50p
+.csparam settle = 40n
+.csparam skip = 0
 .include $ROOT/spice/vco_sweep.spice
 
 .end

@@ -12,7 +12,7 @@
 * logic delay of the divchain deck, plus late (ps) on every output
 .include $ROOT/spice/lo_divider.spice
 .model lo_divider_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/lo_divider_cosim.vvp"]
-+ delay={(vdd < 1.7 ? 770p : vdd > 1.9 ? 230p : 360p) + late * 1p}
++ delay={logic_delay + late * 1p}
 
 vsup vdd 0 {vdd}
 

@@ -2,6 +2,8 @@
 
 .csparam vstep = 0.1
 .csparam sweepstep = 10p
+.csparam settle = 0
+.csparam skip = 2
 .include $ROOT/spice/vco_sweep.spice
 
 .end

@@ -31,7 +31,10 @@ module lo_pll_model #(
     real   c2 = 0.0;
     real   reset_s = 0.0;
     real   mismatch_sigma_pct = 0.0;
-    real   vco_offset = 0.0;
+    // One seeded draw of the pump's up/down mismatch from the file's sigma,
+    // beside the module parameter for studies
+    real   mismatch_draw_pct = 0.0;
+    real   mismatch_total_pct = 0.0;
     // The file's divider_delay_s is the circuit's own delay, and the module
     // parameter of the same name adds to it for studies.
     real   divider_delay_file = 0.0;
@@ -165,10 +168,11 @@ module lo_pll_model #(
         table_rows[column] = row + 1;
     endtask
 
-    task automatic load(input string path);
+    task automatic load(input string path, input int seed);
         int    channel;
         string line;
         real   value;
+        int    state;
         bit    seen_vdd = 1'b0;
         bit    seen_r1 = 1'b0;
         bit    seen_c1 = 1'b0;
@@ -202,7 +206,8 @@ module lo_pll_model #(
                            params_path, params_line, arg2);
                 $display("lo_pll_model: source %s (%s) %s", arg1, arg2, arg3);
             end else if (record == "param") begin
-                expect_fields(3);
+                // name, value, unit and the bench that made it
+                expect_fields(5);
                 value = number(arg2);
                 if (arg1 == "vdd_v") begin
                     vdd = value;
@@ -225,12 +230,15 @@ module lo_pll_model #(
                     mismatch_sigma_pct = value;
                 end else if (arg1 == "divider_delay_s") begin
                     divider_delay_file = value;
-                end else if (arg1 == "vco_offset_v") begin
-                    vco_offset = value;
                 end else begin
                     $fatal(1, "lo_pll_model: %s line %0d: unknown parameter '%s'",
                            params_path, params_line, arg1);
                 end
+            end else if (record == "table") begin
+                if (field_count < 4)
+                    $fatal(1, "lo_pll_model: %s line %0d: a table record names its table, units and bench",
+                           params_path, params_line);
+                $display("lo_pll_model: table %s from %s", arg1, fields[field_count - 1]);
             end else if (record == "pump") begin
                 expect_fields(4);
                 if (number(arg2) < 0.0 || number(arg3) < 0.0)
@@ -261,14 +269,19 @@ module lo_pll_model #(
         if (table_rows[FREQ] < 2)
             $fatal(1, "lo_pll_model: %s has %0d vco rows, at least 2 are needed", path, table_rows[FREQ]);
         divider_delay = divider_delay_file + divider_delay_s;
+        state = seed;
+        mismatch_draw_pct = mismatch_sigma_pct * $dist_normal(state, 0, 1000000) / 1.0e6;
+        mismatch_total_pct = mismatch_pct + mismatch_draw_pct;
         if (vdd <= 0.0 || r1 <= 0.0 || c1 <= 0.0 || c2 <= 0.0 || reset_s <= 0.0 || divider_delay < 0.0)
             $fatal(1, "lo_pll_model: %s: vdd_v, r1_ohm, c1_f, c2_f and reset_s must be positive, divider_delay_s not negative",
                    path);
 
         $display("lo_pll_model: vdd %g V, fref %g Hz, R1 %g Ohm, C1 %g F, C2 %g F, reset %g s",
                  vdd, fref, r1, c1, c2, reset_s);
-        $display("lo_pll_model: %0d pump rows, %0d vco rows, mismatch %g %% (sigma %g %%), divider delay %g s (file %g s), VCO offset %g V",
-                 table_rows[IUP], table_rows[FREQ], mismatch_pct, mismatch_sigma_pct, divider_delay, divider_delay_file, vco_offset);
+        $display("lo_pll_model: %0d pump rows, %0d vco rows, divider delay %g s (file %g s)",
+                 table_rows[IUP], table_rows[FREQ], divider_delay, divider_delay_file);
+        $display("lo_pll_model: mismatch draw %.4f %% (sigma %g %%, seed %0d), %.4f %% with the study's %g %%",
+                 mismatch_draw_pct, mismatch_sigma_pct, seed, mismatch_total_pct, mismatch_pct);
     endtask
 
     // Linear interpolation in one table column, clamped at both ends. The
@@ -350,9 +363,8 @@ module lo_pll_model #(
     real    phase_next = 0.25;
     int     quarter = 0;
 
-    // The tuning curve moved along vctrl by the file's vco_offset_v
     function real freq_at(input real t);
-        return lookup(FREQ, vctrl_at(t) - vco_offset);
+        return lookup(FREQ, vctrl_at(t));
     endfunction
 
     // Midpoint rule on the exact vctrl(t) of the present pump interval. A
@@ -457,7 +469,7 @@ module lo_pll_model #(
         if (source)
             current += lookup(IUP, v);
         if (sink)
-            current -= lookup(IDN, v) * (1.0 - mismatch_pct / 100.0);
+            current -= lookup(IDN, v) * (1.0 - mismatch_total_pct / 100.0);
         return current;
     endfunction
 
@@ -513,8 +525,8 @@ module lo_pll_model #(
 
     // start, with I just risen
 
-    task automatic start(input string path, input real level);
-        load(path);
+    task automatic start(input string path, input real level, input int seed);
+        load(path, seed);
         filter_hold(now_s(), level, level, 0.0);
         t_phase = now_s();
         phase = 0.0;

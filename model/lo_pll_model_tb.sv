@@ -45,6 +45,7 @@ module lo_pll_model_tb;
     real   vstart = 0.8;
     real   tstop = 9.15e-6;
     real   filter_pulse = 0.0;
+    int    seed = 1;
 
     // waveform table
     int   wave;
@@ -83,13 +84,14 @@ module lo_pll_model_tb;
         void'($value$plusargs("vstart=%f", vstart));
         void'($value$plusargs("tstop=%f", tstop));
         void'($value$plusargs("filter_pulse=%f", filter_pulse));
+        void'($value$plusargs("seed=%d", seed));
         if (n < 32 || n > 63)
             $fatal(1, "lo_pll_model_tb: N of %0d is outside 32 to 63", n);
         if (tstop <= 0.0 || filter_pulse < 0.0)
             $fatal(1, "lo_pll_model_tb: tstop must be positive and filter_pulse not negative");
         p = 5'(n - 32);
 
-        dut.start(params_path, vstart);
+        dut.start(params_path, vstart, seed);
 
         wave = $fopen(wave_path, "w");
         if (wave == 0)

@@ -24,6 +24,9 @@ CONFIGS = [
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 PLOT_SIZE = (6.4, 4.0)
+
+# the model bench's noise estimate (scripts/model.tcl, noiseN)
+NOISE_N = 45
 PLOT_DPI = 100
 
 
@@ -525,6 +528,35 @@ def plot_loop(plt, folder, corners, path, run):
     save_plot(plt, figure_handle, path)
 
 
+def plot_noise(plt, config, path, run):
+    corner_table = {corner["name"]: corner for corner in config["limits"]["corner"]}
+    noise_values = [value for value in config["values"] if value["row"] == "inband_pn"]
+    if not noise_values:
+        raise MissingFile(f"{config['folder']}/spec/values.csv has no inband_pn row")
+    worst = split_where(max(noise_values, key=lambda value: value["value"])["where"], corner_table)[0]
+
+    curves = {}
+    for corner in dict.fromkeys(["tt", worst]):
+        curves[corner] = read_wave(config["folder"] / "spec" / "model" / corner / "noise_closed.txt",
+                                   ["freq_hz", "total_dbchz", "pump_dbchz", "filter_dbchz", "vco_dbchz"])
+
+    figure_handle, axes = new_plot(plt, f"Closed-loop phase noise at N = {NOISE_N}, estimate from .noise", run)
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    parts = (("total_dbchz", "total", "-", 1.4), ("pump_dbchz", "pump", "--", 0.8),
+             ("filter_dbchz", "filter", ":", 0.8), ("vco_dbchz", "VCO bias path", "-.", 0.8))
+    for index, (corner, wave) in enumerate(curves.items()):
+        for column, name, style, width in parts:
+            axes.semilogx(wave["freq_hz"], wave[column], color=colours[index], linestyle=style, linewidth=width,
+                          label=f"{corner} {name}")
+    axes.set_xlim(1e4, 1e7)
+    axes.set_xlabel("Offset from the carrier (Hz)")
+    axes.set_ylabel("Phase noise (dBc/Hz)")
+    axes.grid(True, which="both", linewidth=0.4, alpha=0.6)
+    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
+    save_plot(plt, figure_handle, path)
+    return worst
+
+
 # Assembly
 
 def main():
@@ -577,6 +609,9 @@ def main():
         ("datasheet_loop.png", "Sampled loop gain and phase, N = 40 and 50 (model bench, loop_gain_n40.txt "
          "and loop_gain_n50.txt)",
          lambda path: plot_loop(plt, pll["folder"], corners, path, arguments.run)),
+        ("datasheet_noise.png", "Closed-loop phase noise at N = 45 and its parts, an estimate at tt and at the "
+         "corner with the highest in-band figure (model bench, noise_closed.txt)",
+         lambda path: plot_noise(plt, pll, path, arguments.run)),
     ]
 
     # Plots go to a scratch folder first, so that a failed run leaves doc/ as it was
@@ -649,6 +684,13 @@ def datasheet_text(run, configs, written, missing, plots):
                 n, slow = detail
                 caption = (f"Lock transient at N = {n:g}, at tt and at {slow}, the corner that locks slowest "
                            "in the lock row (lock bench, lock_wave.txt)")
+            if file_name == "datasheet_noise.png" and detail:
+                caption = (f"Closed-loop phase noise at N = {NOISE_N}, an estimate, at tt and at {detail}, the "
+                           "corner with the highest in-band figure, with its parts: the pump, the filter and the "
+                           "VCO's bias path referred to vctrl. Each corner's model bench ran its noise deck at "
+                           "that corner's own lock level and wrote the curve (noise_closed.txt) from the .noise "
+                           "densities with the continuous loop gain, which holds only well below fref/2; the "
+                           "ring's own jitter is left out")
             parts.append(f"![{caption}]({file_name})\n")
             parts.append(f"{caption}.\n")
             parts.append(run_line(run) + "\n")

@@ -15,7 +15,7 @@ release=100e-9
 
 # Block decks and the model's parameters come first, so that a broken block
 # stops the bench in seconds and not after a loop run.
-run_blocks filter pfd pump vco mismatch
+run_blocks filter pfd pump vco divider mismatch
 tclsh "$root/scripts/model.tcl" check "$work" "$SIGNOFF_VDD"
 blocks_cpu=$(deck_cpu "${block_folders[@]}")
 

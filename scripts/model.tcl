@@ -15,8 +15,13 @@ namespace eval model {
     variable tstop 9.15e-6
     variable marginN {40 50}
     variable sweepN {40 41 42 43 44 45 46 47 48 49 50}
-    # In-band noise rises with N, so it is estimated at the top of the band.
-    variable noiseN 50
+    variable noiseN 45
+    # closed-loop noise curve, 10 kHz to 10 MHz
+    variable curveFrom 1e4
+    variable curveTo 1e7
+    variable curvePerDecade 40
+    # The model draws its pump mismatch once, from this seed.
+    variable mismatchSeed 1
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
@@ -167,21 +172,26 @@ proc model::sources {netlist} {
     return $result
 }
 
-# The parameter file that the model reads
+# The parameter file that the model reads. values holds name {value unit
+# origin} for each parameter, and every table row comes from one deck.
 proc model::writeParameters {path corner sources values pump vco} {
     set channel [open $path w]
     puts $channel "# gerfalcon-lo model parameters, written by scripts/model.tcl from the block decks at one corner"
+    puts $channel "# param NAME VALUE UNIT ORIGIN, table NAME COLUMN_UNITS ORIGIN"
     puts $channel "corner [join $corner]"
     dict for {cell kind} $sources {
         set origin [expr {$kind eq "extracted" ? "build/${cell}_extracted.spice" : "xschem/$cell.sch"}]
         puts $channel "source $cell $kind $origin"
     }
-    dict for {name value} $values {
-        puts $channel [format "param %s %.6g" $name $value]
+    dict for {name entry} $values {
+        lassign $entry value unit origin
+        puts $channel [format "param %s %.6g %s %s" $name $value $unit $origin]
     }
+    puts $channel "table pump V A A benches/cp.sp"
     foreach row $pump {
         puts $channel [format "pump %.4f %.6e %.6e" {*}$row]
     }
+    puts $channel "table vco V Hz benches/model_vco.sp"
     foreach row $vco {
         puts $channel [format "vco %.4f %.6e" {*}$row]
     }
@@ -201,6 +211,7 @@ proc model::compile {work} {
 # Run the model from vstart; returns its waveform's path
 proc model::run {work parameters n vstart {name model}} {
     variable tstop
+    variable mismatchSeed
     set image [file join $work model.vvp]
     if {![file exists $image]} {
         model::compile $work
@@ -208,8 +219,19 @@ proc model::run {work parameters n vstart {name model}} {
     set wave [file join $work ${name}_wave.txt]
     file delete $wave
     exec vvp -n $image +params=$parameters +n=$n +vstart=$vstart +wave=$wave +tstop=$tstop \
-        > [file join $work $name.log] 2>@ stderr
+        +seed=$mismatchSeed > [file join $work $name.log] 2>@ stderr
     return $wave
+}
+
+# The pump mismatch that a model run drew, in %, from its log
+proc model::mismatchDraw {work {name model}} {
+    set channel [open [file join $work $name.log] r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {mismatch draw (\S+) %} $text -> draw] || ![string is double -strict $draw]} {
+        error "model: no mismatch draw in [file join $work $name.log]"
+    }
+    return $draw
 }
 
 # Block figures at one corner: the extracted pump's currents and their
@@ -236,6 +258,11 @@ proc model::blocks {work} {
         error "model: a PFD reset overlap of $reset s"
     }
 
+    set delay [model::printed $work/divider/divider_delay.txt delay]
+    if {$delay <= 0.0 || $delay > 3e-9} {
+        error "model: a divider delay of $delay s"
+    }
+
     lassign [vco::curve [wave::load $work/vco/vco_curve.txt]] volts freqsMhz
     set freqs {}
     set vco {}
@@ -244,18 +271,24 @@ proc model::blocks {work} {
         lappend vco [list $v [expr {$f * 1e6}]]
     }
     return [dict create levels $levels up $up down $down pump $pump \
-        mismatch_sigma [model::sigma $samples] filter $filter reset $reset \
+        mismatch_sigma [model::sigma $samples] filter $filter reset $reset delay $delay \
         volts $volts freqs $freqs vco $vco]
 }
 
-# The model's parameter file from the block figures and a VCO offset
-proc model::parameters {work blocks vdd offset} {
+# The model's parameter file from the block figures
+proc model::parameters {work blocks vdd} {
     variable fref
     set filter [dict get $blocks filter]
     set corner [list $::env(SIGNOFF_CORNER) $::env(SIGNOFF_PROCESS) $vdd $::env(SIGNOFF_TEMP)]
-    set values [dict create vdd_v $vdd fref_hz $fref r1_ohm [dict get $filter r1] \
-        c1_f [dict get $filter c1] c2_f [dict get $filter c2] reset_s [dict get $blocks reset] \
-        mismatch_sigma_pct [dict get $blocks mismatch_sigma] divider_delay_s 0.0 vco_offset_v $offset]
+    set values [dict create \
+        vdd_v [list $vdd V corner] \
+        fref_hz [list $fref Hz specification] \
+        r1_ohm [list [dict get $filter r1] Ohm benches/model_filter.sp] \
+        c1_f [list [dict get $filter c1] F benches/model_filter.sp] \
+        c2_f [list [dict get $filter c2] F benches/model_filter.sp] \
+        reset_s [list [dict get $blocks reset] s benches/model_pfd.sp] \
+        mismatch_sigma_pct [list [dict get $blocks mismatch_sigma] % benches/cp.sp,seeds_1-8] \
+        divider_delay_s [list [dict get $blocks delay] s benches/model_divider.sp]]
     set path [file join $work model.params]
     model::writeParameters $path $corner [model::sources $::env(SIGNOFF_NETLIST)] \
         $values [dict get $blocks pump] [dict get $blocks vco]
@@ -274,16 +307,19 @@ proc model::numbers {args} {
 proc model::check {work vdd} {
     model::numbers $vdd
     set blocks [model::blocks $work]
-    model::parameters $work $blocks $vdd 0.0
+    model::parameters $work $blocks $vdd
     model::compile $work
     set filter [dict get $blocks filter]
-    puts [format "blocks: R1 %.1f Ohm, C1 %.2f pF, C2 %.3f pF, reset %.1f ps, pump mismatch sigma %.3f%%" \
+    puts [format "blocks: R1 %.1f Ohm, C1 %.2f pF, C2 %.3f pF, reset %.1f ps, divider delay %.1f ps, pump mismatch sigma %.3f%%" \
         [dict get $filter r1] [expr {[dict get $filter c1] * 1e12}] [expr {[dict get $filter c2] * 1e12}] \
-        [expr {[dict get $blocks reset] * 1e12}] [dict get $blocks mismatch_sigma]]
+        [expr {[dict get $blocks reset] * 1e12}] [expr {[dict get $blocks delay] * 1e12}] \
+        [dict get $blocks mismatch_sigma]]
 }
 
 # Lock bench, after the loop: the model from the loop's own vctrl at
-# release, judged by the same detector
+# release, judged by the same detector. The parameters come from the block
+# decks alone. The loop's locked vctrl against the curve's level for the same
+# frequency is printed as a check of the VCO deck and is used nowhere.
 proc model::lock {work n vdd} {
     variable fref
     variable release
@@ -300,7 +336,7 @@ proc model::lock {work n vdd} {
     set curveLevel [lindex [model::lockPoint [dict get $blocks volts] [dict get $blocks freqs] [expr {$n * $fref}]] 0]
     set offset [expr {$loopLevel - $curveLevel}]
 
-    set parameters [model::parameters $work $blocks $vdd $offset]
+    set parameters [model::parameters $work $blocks $vdd]
     set modelLock [lock::judge [wave::load [model::run $work $parameters $n [dict get $loop vctrl_release]]] \
         $n $vdd $release]
     if {![dict get $modelLock locked]} {
@@ -312,12 +348,56 @@ proc model::lock {work n vdd} {
     puts [format "loop_lock_cycles = %d" $cyclesLoop]
     puts [format "model_lock_cycles = %d" $cyclesModel]
     puts [format "lock_error_pct = %.2f" [expr {100.0 * abs($cyclesModel - $cyclesLoop) / $cyclesLoop}]]
-    puts [format "vco_offset_mv = %.2f" [expr {$offset * 1e3}]]
+    puts [format "curve_offset_mv = %.2f" [expr {$offset * 1e3}]]
+    puts [format "mismatch_draw_pct = %.4f" [model::mismatchDraw $work]]
+}
+
+# Control voltage at which the VCO curve of a run folder reaches the noise
+# estimate's N x fref, for the noise deck
+proc model::level {work} {
+    variable fref
+    variable noiseN
+    set n $noiseN
+    lassign [vco::curve [wave::load $work/vco/vco_curve.txt]] volts freqsMhz
+    set freqs [lmap f $freqsMhz {expr {$f * 1e6}}]
+    puts [format "%.4f" [lindex [model::lockPoint $volts $freqs [expr {$n * $fref}]] 0]]
+}
+
+# Closed-loop phase noise and its parts from the noise decks' densities, on a
+# log grid from curveFrom to curveTo (or the end of the decks' sweep).
+# Returns {f total pump filter vco} rows in dBc/Hz and writes them to path.
+proc model::noiseCurve {work icp kvco n r1 c1 c2 reset path} {
+    variable fref
+    variable curveFrom
+    variable curveTo
+    variable curvePerDecade
+    set tables [list \
+        [wave::load $work/noise/noise_cp.txt] sdens_a2hz \
+        [wave::load $work/noise/noise_filter.txt] sdens_v2hz \
+        [wave::load $work/noise/noise_vco.txt] sdens_v2hz]
+    set top $curveTo
+    foreach {columns name} $tables {
+        set top [expr {min($top, [lindex [wave::column $columns freq_hz] end])}]
+    }
+    set points [expr {int(floor($curvePerDecade * log10($top / $curveFrom) + 1e-9))}]
+
+    set rows {}
+    set channel [open $path w]
+    puts $channel "freq_hz total_dbchz pump_dbchz filter_dbchz vco_dbchz"
+    for {set index 0} {$index <= $points} {incr index} {
+        set f [expr {$index == $points ? $top : $curveFrom * 10 ** (double($index) / $curvePerDecade)}]
+        set densities [lmap {columns name} $tables {model::density $columns $name $f}]
+        set noise [loop::phase_noise $icp $kvco $n $r1 $c1 $c2 $fref $reset {*}$densities $f]
+        set row [list $f [dict get $noise total] [dict get $noise pump] [dict get $noise filter] [dict get $noise vco]]
+        puts $channel [format "%.6g %.3f %.3f %.3f %.3f" {*}$row]
+        lappend rows $row
+    }
+    close $channel
+    return $rows
 }
 
 # Model bench: block figures, the noise estimate, the sampled loop at the
-# ends of the band and the model at every N. With no loop run here the
-# VCO offset is 0.
+# ends of the band and the model at every N
 proc model::figures {work vdd} {
     variable fref
     variable release
@@ -331,20 +411,30 @@ proc model::figures {work vdd} {
     set r1 [dict get $filter r1]
     set c1 [dict get $filter c1]
     set c2 [dict get $filter c2]
-    set parameters [model::parameters $work $blocks $vdd 0.0]
+    set parameters [model::parameters $work $blocks $vdd]
 
-    # phase noise, an estimate from .noise
+    # Phase noise, an estimate from .noise. The noise deck must have run at
+    # this corner's own lock point, which the bench took from the same curve.
     lassign [model::lockPoint $volts $freqs [expr {$noiseN * $fref}]] vlock kvco
+    set deckLevel [model::printed $work/noise/noise_point.txt vlockval]
+    if {abs($deckLevel - $vlock) > 1e-3} {
+        error [format "model: the noise deck ran at %.4f V, and N = %d locks at %.4f V" $deckLevel $noiseN $vlock]
+    }
     set icp [model::pumpCurrent $levels $up $down $vlock]
-    set noisePump [model::density [wave::load $work/noise/noise_cp.txt] sdens_a2hz $noiseOffset]
-    set noiseFilter [model::density [wave::load $work/noise/noise_filter.txt] sdens_v2hz $noiseOffset]
-    set noiseVco [model::density [wave::load $work/noise/noise_vco.txt] sdens_v2hz $noiseOffset]
-    set noise [loop::phase_noise $icp $kvco $noiseN $r1 $c1 $c2 $fref $reset \
-        $noisePump $noiseFilter $noiseVco $noiseOffset]
+    set curve [model::noiseCurve $work $icp $kvco $noiseN $r1 $c1 $c2 $reset [file join $work noise_closed.txt]]
+    set densities [lmap {name column} {noise_cp sdens_a2hz noise_filter sdens_v2hz noise_vco sdens_v2hz} {
+        model::density [wave::load $work/noise/$name.txt] $column $noiseOffset
+    }]
+    set noise [loop::phase_noise $icp $kvco $noiseN $r1 $c1 $c2 $fref $reset {*}$densities $noiseOffset]
+    set peak [lindex [lsort -real -index 1 -decreasing $curve] 0]
 
+    puts [format "noise_vlock_v = %.4f" $vlock]
+    puts [format "noise_kvco_mhz_per_v = %.1f" [expr {$kvco / 1e6}]]
     puts [format "pn_100k_dbchz = %.2f" [dict get $noise total]]
-    puts [format "noise parts at 100 kHz, N = %d: pump %.2f, filter %.2f, VCO %.2f dBc/Hz" $noiseN \
+    puts [format "noise parts at 100 kHz, N = %d: pump %.2f, filter %.2f, VCO bias path %.2f dBc/Hz" $noiseN \
         [dict get $noise pump] [dict get $noise filter] [dict get $noise vco]]
+    puts [format "pn_peak_dbchz = %.2f" [lindex $peak 1]]
+    puts [format "pn_peak_khz = %.1f" [expr {[lindex $peak 0] / 1e3}]]
     puts [format "r1_ohm = %.1f" $r1]
     puts [format "c1_pf = %.2f" [expr {$c1 * 1e12}]]
     puts [format "c2_pf = %.3f" [expr {$c2 * 1e12}]]
@@ -396,8 +486,8 @@ proc model::sweep {work parameters vdd} {
 }
 
 proc model::main {arguments} {
-    set usage "usage: model.tcl check WORK VDD | lock WORK N VDD | figures WORK VDD"
-    set counts {check 3 lock 4 figures 3}
+    set usage "usage: model.tcl check WORK VDD | lock WORK N VDD | figures WORK VDD | level WORK"
+    set counts {check 3 lock 4 figures 3 level 2}
     set mode [lindex $arguments 0]
     if {![dict exists $counts $mode] || [llength $arguments] != [dict get $counts $mode]} {
         error $usage

@@ -92,6 +92,7 @@ run_blocks() {
             pfd) queue+=("pfd model_pfd.sp") ;;
             vco) queue+=("vco model_vco.sp") ;;
             noise) queue+=("noise model_noise.sp") ;;
+            divider) queue+=("divider model_divider.sp") ;;
             mismatch)
                 for seed in $mismatch_seeds; do
                     queue+=("mismatch/seed$seed cp.sp $seed")

@@ -1,9 +1,12 @@
 * lo_divider logic in ngspice through d_cosim, with its bridges and output inverters
 
 * The deck defines the d_cosim model lo_divider_cosim, because its sim_args
-* path needs $ROOT, which is expanded in decks only. Decks also need
-* .option minbreak=1e-15, or a run can stop with "Timestep too small" at an
-* output event.
+* path needs $ROOT, which is expanded in decks only, and gives it
+* delay={logic_delay}. Decks also need .option minbreak=1e-15, or a run can
+* stop with "Timestep too small" at an output event.
+
+* output delay of the logic in d_cosim at the corner's supply
+.param logic_delay = {vdd < 1.7 ? 770p : vdd > 1.9 ? 230p : 360p}
 
 .subckt lo_divider_ams vdd vss clk rst_n p4 p3 p2 p1 p0 mod1 p0q div_out
 

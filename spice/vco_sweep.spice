@@ -1,5 +1,6 @@
 * gerfalcon-lo VCO tuning sweep, shared by the vco bench and the model bench:
-* vctrl from 0 V to vdd in steps of .csparam vstep, tran step sweepstep
+* vctrl from 0 V to vdd in steps of .csparam vstep, tran step sweepstep,
+* each step measured from .csparam settle after its start and skip cycles on
 
 .csparam supply = {vdd}
 
@@ -42,21 +43,23 @@ let freq_mhz = vector(npoints) * 0
 let vco_mw = vector(npoints) * 0
 let buf_mw = vector(npoints) * 0
 
-* Each step runs two start-up cycles and six measured ones. The window is
+* Each step runs skip start-up cycles and six measured ones. The window is
 * sized from the last step's period, since f rises with vctrl. Measures go
 * to /dev/null because their printed values would be read as figures.
-let skip = 2
 let cycles = 6
 let period = 8n
 let index = 0
 while index < npoints
   let vc = const.vctrl[const.index]
   alter vctl dc = $&vc
-  let tstop = 2n + (const.skip + const.cycles + 1) * 1.3 * const.period
+  let tstop = const.settle + 2n + (const.skip + const.cycles + 1) * 1.3 * const.period
   tran $&sweepstep $&tstop
   let vd = v(i_p) - v(i_n)
-  meas tran tfirst when vd=0 rise=3 > /dev/null
-  meas tran tlast when vd=0 rise=9 > /dev/null
+  let window_from = const.settle
+  let rise_first = const.skip + 1
+  let rise_last = const.skip + const.cycles + 1
+  meas tran tfirst when vd=0 rise=$&rise_first td=$&window_from > /dev/null
+  meas tran tlast when vd=0 rise=$&rise_last td=$&window_from > /dev/null
   meas tran ivco avg i(vvco) from=tfirst to=tlast > /dev/null
   meas tran ibuf avg i(vbuf) from=tfirst to=tlast > /dev/null
   let const.period = (tlast - tfirst) / const.cycles

@@ -21,12 +21,13 @@ if {[testConstraint icarus]} {
 # Known loop: 100 MHz at 0 V rising 500 MHz/V, 100 uA both ways, the first
 # landing's filter
 set figures {
-param vdd_v 1.8
-param fref_hz 10e6
-param r1_ohm 1800
-param c1_f 500e-12
-param c2_f 40e-12
-param reset_s 250e-12
+param vdd_v 1.8 V test
+param fref_hz 10e6 Hz test
+param r1_ohm 1800 Ohm test
+param c1_f 500e-12 F test
+param c2_f 40e-12 F test
+param reset_s 250e-12 s test
+table pump V A A test
 pump 0.0 100e-6 100e-6
 pump 1.8 100e-6 100e-6
 vco 0.0 100e6
@@ -135,6 +136,34 @@ test unknown-record {an unknown record stops the model} -constraints icarus -bod
 test missing-r1 {a file without r1_ohm stops the model} -constraints icarus -body {
     failure nor1 [regsub -line {^param r1_ohm .*$} $figures {}] {*no r1_ohm*}
 } -result {1 1}
+
+test param-no-origin {a parameter without its unit and deck stops the model} -constraints icarus -body {
+    failure noorigin [string map {"r1_ohm 1800 Ohm test" "r1_ohm 1800"} $figures] {*'param' takes 4 fields, not 2*}
+} -result {1 1}
+
+test vco-offset-refused {a VCO offset is no parameter of the model} -constraints icarus -body {
+    failure offset "$figures\nparam vco_offset_v 0.01 V test\n" {*unknown parameter 'vco_offset_v'*}
+} -result {1 1}
+
+# The draw is sigma times one standard normal number from the seed, so it
+# scales with sigma, repeats with the seed and is zero without a sigma.
+proc draw {name sigma seed} {
+    set wave [file join $::work $name.txt]
+    set output [exec vvp -n $::image +params=[params $name "$::figures\nparam mismatch_sigma_pct $sigma % test\n"] \
+        +n=40 +tstop=1e-7 +seed=$seed +wave=$wave]
+    regexp -line {mismatch draw (\S+) % \(sigma \S+ %, seed (\d+)\)} $output -> value used
+    list $value $used
+}
+
+test mismatch-draw {the pump mismatch is one seeded draw from the file's sigma} -constraints icarus -body {
+    lassign [draw draw1 1.0 1] first seed
+    lassign [draw draw2 2.0 1] double
+    lassign [draw draw_again 1.0 1] again
+    lassign [draw draw_other 1.0 7] other
+    lassign [draw draw_zero 0.0 1] none
+    list $seed [expr {$first != 0.0}] [expr {abs($double - 2 * $first) < 1e-3}] [expr {$again == $first}] \
+        [expr {$other != $first}] [expr {$none == 0.0}]
+} -result {1 1 1 1 1 1}
 
 test missing-file {a missing parameter file stops the model} -constraints icarus -body {
     set status [catch {exec vvp -n $image +params=[file join $work none.params] +n=40 \

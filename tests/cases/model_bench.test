@@ -60,6 +60,7 @@ proc blockRuns {work {seeds 8} {ceiling 1000.0} {floor 0.0}} {
     table $work/filter/filter_z.txt "frequency z_re z_im" $rows
 
     table $work/pfd/pfd_reset.txt "overlap = 2.5e-10" {"up_width = 2.7e-10"}
+    table $work/divider/divider_delay.txt "delay = 5e-10" {"presc_delay = 1e-10" "logic_path = 4e-10" "cycles = 45"}
 
     set rows {}
     for {set step 0} {$step <= 36} {incr step} {
@@ -71,6 +72,7 @@ proc blockRuns {work {seeds 8} {ceiling 1000.0} {floor 0.0}} {
     table $work/noise/noise_cp.txt "freq_hz sdens_a2hz" {"1e3 1e-23" "1e7 1e-23"}
     table $work/noise/noise_filter.txt "freq_hz sdens_v2hz" {"1e3 1e-17" "1e7 1e-17"}
     table $work/noise/noise_vco.txt "freq_hz sdens_v2hz" {"1e3 1e-15" "1e7 1e-15"}
+    table $work/noise/noise_point.txt "vlockval = 0.7" {}
 
     set ::env(SIGNOFF_NETLIST) $work/cells.spice
     table $work/cells.spice "* The cells of bench lock" {"* lo_cp, extracted by the project" "* lo_vco"}
@@ -132,6 +134,14 @@ test blocks-seven-seeds {seven mismatch samples in place of eight fail} -body {
     string match "*7 pump mismatch samples*" $message
 } -result 1
 
+test blocks-no-divider {a missing divider delay fails} -body {
+    set work [file join $scratch nodivider]
+    blockRuns $work
+    file delete $work/divider/divider_delay.txt
+    catch {model::blocks $work} message
+    string match "*no file*divider_delay.txt*" $message
+} -result 1
+
 test blocks-no-pfd {a missing reset pulse fails} -body {
     set work [file join $scratch nopfd]
     blockRuns $work
@@ -150,16 +160,18 @@ test blocks-garbled-curve {a garbled VCO row fails} -body {
     string match "*non-numeric*" $message
 } -result 1
 
-test check-parameters {the check step writes the model's parameters with no VCO offset} -constraints icarus -body {
+test check-parameters {the check step writes each parameter with its unit and deck, and no VCO offset} -constraints icarus -body {
     set work [file join $scratch check]
     blockRuns $work
     set output [model::check $work 1.8]
     set channel [open $work/model.params r]
     set text [read $channel]
     close $channel
-    list [regexp -line {^param vco_offset_v 0$} $text] [regexp -line {^param r1_ohm 1800$} $text] \
+    list [regexp -line {vco_offset} $text] [regexp -line {^param r1_ohm 1800 Ohm benches/model_filter.sp$} $text] \
+        [regexp -line {^param divider_delay_s 5e-10 s benches/model_divider.sp$} $text] \
+        [regexp -line {^table vco V Hz benches/model_vco.sp$} $text] \
         [regexp -line {^source lo_cp extracted } $text] [file exists $work/model.vvp]
-} -result {1 1 1 1} -output "blocks: R1 1800.0 Ohm, C1 500.00 pF, C2 40.000 pF, reset 250.0 ps, pump mismatch sigma 1.069%\n"
+} -result {0 1 1 1 1 1} -output "blocks: R1 1800.0 Ohm, C1 500.00 pF, C2 40.000 pF, reset 250.0 ps, divider delay 500.0 ps, pump mismatch sigma 1.069%\n"
 
 # The model, from 0.8 V with no offset, locks at N = 45 in modelCycles. A
 # loop that locks twice as late and one that locks in half the time both
@@ -168,7 +180,7 @@ test lock-error-both-ways {lock_error_pct from a loop locking after and before t
     set work [file join $scratch lock]
     blockRuns $work
     model::check $work 1.8
-    set parameters [model::parameters $work [model::blocks $work] 1.8 0.0]
+    set parameters [model::parameters $work [model::blocks $work] 1.8]
     set modelCycles [dict get [lock::judge [wave::load [model::run $work $parameters 45 0.8]] 45 1.8 100e-9] cycles]
     set result {}
     foreach loop [list [expr {2 * $modelCycles}] [expr {$modelCycles / 2}]] {
@@ -193,7 +205,7 @@ test lock-loop-unlocked {a loop that does not lock ends non-zero and prints no f
 test sweep-known {the known loop locks at N = 40, 45 and 50} -constraints icarus -body {
     set work [file join $scratch sweep]
     blockRuns $work
-    set parameters [model::parameters $work [model::blocks $work] 1.8 0.0]
+    set parameters [model::parameters $work [model::blocks $work] 1.8]
     set model::sweepN {40 45 50}
     set locked {}
     foreach row [model::sweep $work $parameters 1.8] {
@@ -206,7 +218,7 @@ test sweep-known {the known loop locks at N = 40, 45 and 50} -constraints icarus
 test sweep-floor {a curve that stays at 435 MHz and above misses N = 40 and 43} -constraints icarus -body {
     set work [file join $scratch floor]
     blockRuns $work 8 1000.0 435.0
-    set parameters [model::parameters $work [model::blocks $work] 1.8 0.0]
+    set parameters [model::parameters $work [model::blocks $work] 1.8]
     set model::sweepN {40 43 45 50}
     set missed {}
     foreach row [model::sweep $work $parameters 1.8] {
@@ -217,6 +229,31 @@ test sweep-floor {a curve that stays at 435 MHz and above misses N = 40 and 43} 
     }
     set missed
 } -result {40 43}
+
+test level-known {the noise deck's level is where the curve reaches 450 MHz} -body {
+    set work [file join $scratch level]
+    blockRuns $work
+    model::level $work
+} -output "0.7000\n"
+
+test noise-curve {the closed-loop curve spans 10 kHz to 10 MHz and agrees at 100 kHz} -body {
+    set work [file join $scratch curve]
+    blockRuns $work
+    set rows [model::noiseCurve $work 100e-6 500e6 45 1800.0 500e-12 40e-12 250e-12 $work/noise_closed.txt]
+    set at100k [lsearch -inline -exact -real -index 0 $rows 1e5]
+    set direct [loop::phase_noise 100e-6 500e6 45 1800.0 500e-12 40e-12 10e6 250e-12 1e-23 1e-17 1e-15 1e5]
+    list [llength $rows] [lindex $rows 0 0] [lindex $rows end 0] \
+        [expr {abs([lindex $at100k 1] - [dict get $direct total]) < 1e-9}] \
+        [expr {abs([lindex $at100k 4] - [dict get $direct vco]) < 1e-9}] [file exists $work/noise_closed.txt]
+} -result {121 10000.0 10000000.0 1 1 1}
+
+test noise-wrong-level {a noise deck run away from the lock point stops the figures} -constraints icarus -body {
+    set work [file join $scratch wronglevel]
+    blockRuns $work
+    table $work/noise/noise_point.txt "vlockval = 0.8" {}
+    catch {model::figures $work 1.8} message
+    string match "*noise deck ran at 0.8000 V*N = 45 locks at 0.7000 V*" $message
+} -result 1
 
 cleanupTests
 file delete -force $scratch
