@@ -9,7 +9,7 @@ Rows S1 to S3 come from a second reading of the plan and the
 specification, and rows L1 to L5 from runs on the landed design. Rows T1
 to T7 come from a review of the second and third landings with scratch
 runs on a copy, and rows P1 to P4 from a reading of the changed plan that
-followed it; T2 to T6 are still open and have no row yet.
+followed it; T2, T3 and T6 are still open and have no row yet.
 
 .. list-table::
    :header-rows: 1
@@ -225,6 +225,39 @@ followed it; T2 to T6 are still open and have no row yet.
        power-up runs beside lo_pll at once.
      - CI run on a clean clone, wall time and core-minutes with their
        split (README); ff_cold window table (doc/design_notes.md)
+   * - T4
+     - The model was tuned on the run that it is judged against: its
+       curve was moved to the loop's own lock point (vco_offset_v, 4.9
+       to 19.4 mV), the divider delay was typed in as 0 against 230 to
+       770 ps in the deck, and the mismatch sigma was read and never
+       used.
+     - the model comparison partly circular
+     - The offset was the VCO deck's: it measured each step within 20 ns
+       of a start with the ring stalled, before the bias settled, and
+       read the ring 2.2 to 2.6% fast at tt. The model's VCO deck now
+       measures from 40 ns on, and the loop's lock point lies within
+       0.81 mV of its curve. The divider delay comes from a
+       divider deck (lo_presc and the logic with the lock deck's own
+       d_cosim delay, clk_div to fb, 622 to 1476 ps), the pump mismatch is
+       a seeded draw from the mismatch samples' sigma, printed, and the
+       parameter file names the deck and unit of each number.
+     - lock bench lock_error_pct at N = 50, every corner (1.61 to 6.06%),
+       with curve_offset_mv; parameter file of every lock and model
+       run; tcltest cases param-no-origin, vco-offset-refused and
+       mismatch-draw
+   * - T5
+     - The noise deck held vctrl at 0.8 V at every corner while Kvco was
+       taken at the corner's lock point.
+     - estimate at the wrong point
+     - The model bench reads each corner's lock level for N = 45 from
+       its own VCO deck's curve and runs the noise deck there, and stops
+       if the deck ran elsewhere. It prints pn_100k_dbchz, the peak of
+       the closed-loop curve and its offset, and writes the curve with
+       its parts (pump, filter, VCO bias path) from 10 kHz to 10 MHz,
+       which the datasheet plots at tt and at the worst corner.
+     - model bench pn_100k_dbchz (-77.88 to -75.05 dBc/Hz, peaks -75.80 to -74.67 dBc/Hz at 150 to 266 kHz), pn_peak_dbchz and
+       pn_peak_khz at every corner; tcltest cases level-known,
+       noise-curve and noise-wrong-level
    * - T7
      - The flow held mod1 and p0q to one VCO period after fo, but
        lo_presc takes them on the VCO edge that raises fo next; the

@@ -50,7 +50,7 @@ doc/datasheet.md gives every row of the specification with its least, typical an
 
 Mismatch runs are at tt only. The ss and ff start-up columns hold the same figures because the temperature sweep (`at = {temp = [-40, 125]}`) sets the temperature of both. vctrl at release is within 2.5 mV of 0.8 V at every corner (0.7976 to 0.8009 V). The lock from 0 V is a project row (signoff/lo_pll_powerup.toml) that CI runs at ss_hot and ss_cold, where N = 50 locks highest above the preset level and settles slowest. Its figures at tt, ff_hot and ff_cold are not from this run: they come from `signoff sim signoff/lo_pll_powerup.toml lock_zero` at those corners, as `make lock-zero` runs it, on the trees of commits ce9c5a8 (tt, ff_hot) and aaaab34 (ff_cold), before the bias start in the lock deck and before the spare LO buffer stages were dropped, and were not run again. The divider logic figures are from its Icarus bench and the stock OpenROAD flow (flow/run.sh), which run once; the half-ceiling figure of the row is the least of the five, at ss_cold.
 
-Every run of the lock bench (scripts/lock_bench.sh) first runs the model's block decks at its corner, then the transistor loop, then the SystemVerilog model (model/) from the loop's own start, and judges both with the same detector (doc/verification.md, "Model against the transistor loop"). The row model_lock reads N = 50, the longer lock at every corner. At N = 40, where ss_cold locks in 13 cycles, the model differs by 6 cycles there (46%) and by 8 at ss_hot (21%); no row reads N = 40. The model's curve is still placed at the loop's own lock point (vco_offset_v, 4.9 to 19.4 mV), so the comparison is partly circular until the cause of that offset is found. The model bench (scripts/model_bench.sh) runs no loop: it gives the phase noise estimate at the curve's lock point for N = 50, the sampled loop's margins and the model alone at every N from 40 to 50. The reference spur came from the model bench's own loop run, over its first ten locked cycles, and is not built now that the bench runs no loop; it stands in signoff/pending with the in-band phase noise, which is printed and unmet. The phase noise is an estimate from .noise, since ngspice has no periodic noise analysis. doc/verification.md has the block benches at eight crossed corners (`make crossed`) and the planted faults.
+Every run of the lock bench (scripts/lock_bench.sh) first runs the model's block decks at its corner, then the transistor loop, then the SystemVerilog model (model/) from the loop's own start, and judges both with the same detector (doc/verification.md, "Model against the transistor loop"). The row model_lock reads N = 50, the longer lock at every corner. At N = 40, where ss_cold locks in 13 cycles, the model differs by 6 cycles there (46%) and by 8 at ss_hot (21%); no row reads N = 40. In that run the model's curve was still placed at the loop's own lock point (vco_offset_v, 4.9 to 19.4 mV). That offset was the VCO deck's own: it read the ring before its bias had settled (doc/design_notes.md). The model now takes every parameter from block decks alone, and in scratch runs of the lock bench after the change it met model_lock at every corner (doc/verification.md), figures not yet in the table above. The model bench (scripts/model_bench.sh) runs no loop: it gives the phase noise estimate at each corner's own lock level for N = 45 (the table above holds the CI run's estimate at N = 50 and 0.8 V), with the closed-loop curve, the sampled loop's margins and the model alone at every N from 40 to 50. Since the change it costs more: scratch runs at commit 8f863ae took 277 to 570 CPU-s per corner (ff_cold the most), of which the settled VCO deck took 100 to 399 s and the new divider deck 12 to 24 s, where the VCO deck had taken 36 s at tt and 93 s at ff_cold. The lock bench runs the same two decks, so CI's core-minutes will rise by more than the split below shows. The reference spur came from the model bench's own loop run, over its first ten locked cycles, and is not built now that the bench runs no loop; it stands in signoff/pending with the in-band phase noise, which is printed and unmet. The phase noise is an estimate from .noise, since ngspice has no periodic noise analysis. doc/verification.md has the block benches at eight crossed corners (`make crossed`) and the planted faults.
 
 ## CI time
 

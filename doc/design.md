@@ -171,17 +171,20 @@ The model reads its corner's figures from a text file (`+params=FILE`), one reco
 |---|---|---|
 | corner | name, process, vdd (V), temperature (C) | where the figures were simulated |
 | source | cell, schematic or extracted, file | the netlist that each block's figures came from |
-| param | name, value in SI units | vdd_v, fref_hz, r1_ohm, c1_f, c2_f, reset_s, mismatch_sigma_pct, divider_delay_s, vco_offset_v (the tuning curve moved along vctrl) |
+| param | name, value in SI units, unit, the deck that made it | vdd_v, fref_hz, r1_ohm, c1_f, c2_f, reset_s, mismatch_sigma_pct, divider_delay_s |
+| table | table name, the unit of each column, the deck that made it | names the deck of the pump and vco rows |
 | pump | vout (V), Iup (A), Idn (A) | pump currents against output voltage, vout increasing |
 | vco | vctrl (V), f (Hz) | tuning curve, vctrl increasing |
 
-A missing table or parameter, an unknown record or a field that is not a number stops the model with an error. The model bench writes one file per corner (model.params in its run folder), and model/lo_pll_model.params is the file that it wrote at tt, kept as an example. The module parameter mismatch_pct scales Idn for studies (Idn (1 - mismatch_pct / 100)), and divider_delay_s adds a delay from the divider to the PFD.
+A missing table or parameter, an unknown record or a field that is not a number stops the model with an error. The model bench writes one file per corner (model.params in its run folder), and model/lo_pll_model.params is the file that it wrote at tt, kept as an example. Every number in the file comes from a block deck at that corner, and none from a loop run.
+
+The model draws the pump's up/down mismatch once per run, as mismatch_sigma_pct times a standard normal number from the seed `+seed` (1 unless given), and scales Idn by (1 - mismatch / 100); the log prints the draw. The module parameter mismatch_pct adds to the draw for studies, and the module parameter divider_delay_s adds to the file's divider delay. The divider delay is the time from a rising clk_div edge to the rising fb edge that it causes, through lo_presc, the divider logic with its d_cosim delay at the corner's supply, the bridges and the output inverter; the model puts it between the divider logic and the PFD.
 
 The testbench model/lo_pll_model_tb.sv drives the lock bench's stimulus (reference edges at 50.25 ns plus whole periods, rst_n released at 100 ns, N from `+n`, vctrl from `+vstart`) and writes the lock bench's waveform columns (`+wave=FILE`), so the lock detector of scripts/lock.tcl judges both.
 
 ### Model bench
 
-The model bench (scripts/model_bench.sh, a command bench of signoff/lo_pll.toml) simulates the model's parameters at each corner from the same netlists that the other benches use, then compares the model with the transistor loop:
+The model bench (scripts/model_bench.sh, a command bench of signoff/lo_pll.toml) simulates the model's parameters at each corner from the same netlists that the other benches use, with these block decks:
 
 | Step | Deck | Result |
 |---|---|---|
@@ -189,10 +192,10 @@ The model bench (scripts/model_bench.sh, a command bench of signoff/lo_pll.toml)
 | mismatch | benches/cp.sp with the kit's mismatch on, seeds 1 to 8 | mismatch_sigma_pct |
 | filter | benches/model_filter.sp, AC of lo_lpf | R1, C1, C2, fitted to the impedance |
 | PFD | benches/model_pfd.sp, lo_pfd driving the extracted pump | the reset pulse (up and dn both high with ref and fb rising together) |
-| VCO | benches/model_vco.sp, lo_vco with lo_bias and lo_lobuf under the loop deck's simulator settings | f(vctrl) from 0 V to vdd in 0.05 V steps |
-| noise | benches/model_noise.sp, without KLU | current noise of the pump with both sources in out, voltage noise of the filter and of the VCO's bias path referred to vctrl |
-| loop | benches/lock.sp at N = 49 | the transistor loop's lock cycles and its locked vctrl |
+| VCO | benches/model_vco.sp, lo_vco with lo_bias and lo_lobuf under the loop deck's simulator settings | f(vctrl) from 0 V to vdd in 0.05 V steps, each measured 40 ns after its start |
+| divider | benches/model_divider.sp, lo_presc and the divider logic clocked at 450 MHz, the PFD as the load | divider_delay_s, clk_div to fb |
+| noise | benches/model_noise.sp, without KLU, at the lock level of N = 45 on the VCO step's curve | current noise of the pump with both sources in out, voltage noise of the filter and of the VCO's bias path referred to vctrl |
 
-N = 49 makes the prescaler divide by 3 once in every division. The model's tuning curve is moved along vctrl to the loop's own lock point (vco_offset_v, doc/verification.md), and the model then runs from the loop's own vctrl at release, and lock_error_pct is the difference of the two lock times, in cycles from the same detector, over the transistor loop's. The reference spur is the model's VCO fed with the transistor loop's ripple: the component of vctrl at 10 MHz over its ten locked cycles, after the drift is taken out, times Kvco at the lock point gives the FM index beta, and the spur is beta / 2. The phase noise at 100 kHz adds the pump's noise (its current noise density times the reset pulse over the reference period, referred to the input by 2 pi / Icp and multiplied by N), the filter's and the VCO's (both at vctrl, times Kvco / fm), each shaped by the continuous loop at 100 kHz (scripts/loop.tcl). ngspice has no periodic noise analysis, so this is an estimate. It leaves out the ring transistors' own jitter and the reference's noise.
+The model bench runs the VCO step first and reads the control voltage at which its curve reaches 450 MHz, and the noise deck then runs at that level, where Kvco is taken too. The lock bench (scripts/lock_bench.sh) runs the same block decks except the noise deck, then the transistor loop, then the model from the loop's own vctrl at release, and lock_error_pct is the difference of the two lock times, in cycles from the same detector, over the transistor loop's. It also prints curve_offset_mv, the loop's locked vctrl less the level at which the VCO deck's curve reaches the same frequency, which checks the VCO deck against the loop and enters nothing. The reference spur is the model's VCO fed with the transistor loop's ripple: the component of vctrl at 10 MHz over its ten locked cycles, after the drift is taken out, times Kvco at the lock point gives the FM index beta, and the spur is beta / 2. The phase noise at 100 kHz adds the pump's noise (its current noise density times the reset pulse over the reference period, referred to the input by 2 pi / Icp and multiplied by N), the filter's and the VCO's (both at vctrl, times Kvco / fm), each shaped by the continuous loop at 100 kHz (scripts/loop.tcl). The bench writes the same sum from 10 kHz to 10 MHz, with its three parts, to noise_closed.txt and prints the peak of the total and its offset (pn_peak_dbchz, pn_peak_khz). The continuous loop gain holds only well below fref / 2, so the curve's top decade is rough. ngspice has no periodic noise analysis, so this is an estimate. It leaves out the ring transistors' own jitter and the reference's noise.
 
 The sampled loop's margins at N = 40 and 50 use Icp and Kvco at each lock point and the fitted filter. The pump delivers a short charge once a reference period, so the sampled open-loop gain is the sum of the continuous gain over all images of the reference, L(f) = sum over k of Lc(f + k fref), which scripts/loop.tcl evaluates in closed form. fc is where abs(L) falls through 1, the phase margin is 180 degrees plus its phase there, and the gain margin is read at fref / 2, where L is real and negative.

@@ -54,9 +54,29 @@ The measurement scripts have tcltest cases in tests/cases/ with known answers, w
 
 Every run of the lock bench carries the model's comparison. It first runs the model's block decks at its corner (the extracted pump's currents with eight mismatch seeds, the PFD's reset pulse, the VCO curve under the loop deck's settings and the filter's impedance), writes the parameter file and compiles the model, so that a broken block stops the bench in seconds rather than after a loop run. It then runs the lock deck at the row's N, and the model from the loop's own vctrl at release, and judges both with scripts/lock.tcl. lock_error_pct is abs(model - loop) / loop in lock cycles, and no figure is printed unless the deck, the loop and the model all succeed. The row model_lock reads it at N = 50, the longer lock at every corner, and the project row model_lock_odd at the power run (tt, N = 45), the one loop run with odd P. The model bench runs the model alone from 0.8 V at every N from 40 to 50 and counts the values of N at which it does not lock at N x 10 MHz (row model_sweep).
 
-Lock cycles are a sharp figure: the last pulses shrink below the test's 1 ns in a slow tail, so a small difference in phase moves the cycle at which they pass. The model matches the loop's first divisions closely only when both start from the same state, and two things differed at first. The loop's bias was still starting at release (doc/design_notes.md, "The lock deck starts from an operating point that is not one"), and the loop locked about 10 mV higher on vctrl than the vco bench's curve gives for the same frequency. We did not find the cause of that offset: the VCO deck under the loop deck's simulator settings, and with lo_presc in place of its 15 fF load, moved the curve by under 2 mV. The lock bench therefore places the model's curve at the loop's own lock point (vco_offset_v in the parameter file, printed as vco_offset_mv), while Kvco, the pump currents, the filter and the reset pulse are the blocks' own. The offset comes from the run that the model is compared with, so the comparison is partly circular until its cause is found; the model bench, which runs no loop, uses no offset.
+Lock cycles are a sharp figure: the last pulses shrink below the test's 1 ns in a slow tail, so a small difference in phase moves the cycle at which they pass. The model matches the loop's first divisions closely only when both start from the same state and the same VCO. Every number in its parameter file comes from a block deck at the corner (the file names the deck and unit of each), and none from the loop run that it is compared with; vctrl at release is the run's start, not a parameter. The VCO deck measures each step 40 ns after its start, once the ring's bias has settled (doc/design_notes.md, "The VCO deck read the ring before its bias had settled"), and the divider deck gives the delay from clk_div to fb through lo_presc and the divider logic with the lock deck's own d_cosim delay. The model draws its pump mismatch from the mismatch samples' sigma with seed 1 and prints the draw. The lock bench prints curve_offset_mv, the loop's locked vctrl less the level at which the VCO deck's curve reaches the same frequency, as a check of the VCO deck. At N = 50 it reads:
 
-The noise deck runs without KLU, which breaks .noise in ngspice. It also writes the real part of the filter's impedance from an AC run (filter_rez.txt), and the kit's res_high_po makes its thermal noise there: the .noise density at vctrl equals 4 k T Re(Z) within 1e-5 at 10 kHz, 100 kHz and 1 MHz at tt, ss_cold and ff_hot (scratch runs of the deck through `signoff sim`). The VCO part holds the V-to-I, its ceiling and floor paths, lo_bias, the mirrors to the stage currents and one stage's top and bottom devices, with the ring held in one static state; the ring transistors' own jitter is left out.
+| Corner | Loop, model (cycles) | lock_error_pct | curve_offset_mv | Divider delay (ps) | Loop run |
+|---|---|---|---|---|---|
+| tt | 33, 31 | 6.06 | -0.27 (10.65 on the old curve) | 824 | commit d979090 |
+| ff_cold | 29, 30 | 3.45 | -0.37 (6.42 on the old curve) | 622 | commit d979090 |
+| ss_hot | 56, 57 | 1.79 | -0.68 | 1397 | commit 8f863ae |
+| ss_cold | 62, 61 | 1.61 | 0.81 | 1476 | commit 8f863ae |
+| ff_hot | 34, 35 | 2.94 | -0.13 | 627 | commit 8f863ae |
+
+Each loop is a scratch run of `signoff sim signoff/lo_pll.toml lock --corner CORNER --at n=50`. At ss_hot, ss_cold and ff_hot the lock bench itself ran the block decks and the model. At tt and ff_cold the loop ran on the tree before the change, so the model was run against its saved wave (scripts/model.tcl lock) with the block decks of a scratch model bench run at commit 8f863ae (`signoff sim signoff/lo_pll.toml model --corner CORNER`). The old curve is the one that the lock bench's VCO deck wrote before the change. The power run's comparison (model_lock_odd, tt, N = 45, a scratch lock bench run at commit 8f863ae) reads 36 and 39 cycles, 8.33%, with curve_offset_mv at -0.17.
+
+The noise deck runs at each corner's own lock level for N = 45, which the model bench reads from its VCO deck's curve before it starts the noise deck, and the bench stops if the deck ran elsewhere. Scratch runs of the model bench at commit 8f863ae gave:
+
+| Corner | Lock level (V) | pn_100k_dbchz | Peak of the closed-loop curve (dBc/Hz at kHz) |
+|---|---|---|---|
+| tt | 0.748 | -76.51 | -75.49 at 199.5 |
+| ff_cold | 0.703 | -77.88 | -75.80 at 266.1 |
+| ss_hot | 0.838 | -75.06 | -74.70 at 149.6 |
+| ss_cold | 0.844 | -75.05 | -74.67 at 149.6 |
+| ff_hot | 0.645 | -77.57 | -75.45 at 251.2 |
+
+The VCO's bias path sets the total within 0.11 dB from 10 kHz to 1 MHz at every corner (at tt, 100 kHz: pump -110.2, filter -107.8, VCO bias path -76.5 dBc/Hz), so the stretch row inband_pn (at most -90 dBc/Hz) stays unmet. The noise deck runs without KLU, which breaks .noise in ngspice. It also writes the real part of the filter's impedance from an AC run (filter_rez.txt), and the kit's res_high_po makes its thermal noise there: the .noise density at vctrl equals 4 k T Re(Z) within 1e-5 at 10 kHz, 100 kHz and 1 MHz at tt, ss_cold and ff_hot (scratch runs of the deck through `signoff sim`). The VCO part holds the V-to-I, its ceiling and floor paths, lo_bias, the mirrors to the stage currents and one stage's top and bottom devices, with the ring held in one static state; the ring transistors' own jitter is left out.
 
 ## Planted faults
 
