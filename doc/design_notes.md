@@ -84,7 +84,7 @@ The same state also cost the loop its first correction. Comparing the model with
 
 **The model locked in half the loop's time (mended).** The first model runs, with the tt figures of the block decks, locked at N = 50 in 19 cycles where a scratch run of the lock bench at tt took 35. Compared cycle by cycle, the two differed from the first division on: the loop's first dn pulse hardly moved vctrl, since its bias was still starting (previous note), and the loop's VCO needed about 10 mV more vctrl than the vco bench's curve for the same frequency, so the model started further from its lock point and settled without the loop's overshoot. With the bias started in the lock deck and the model's curve placed at the loop's lock point (vco_offset_v), the model's phase error and frequency follow the loop's over the whole acquisition, and at N = 49 the lock cycles differ by 1 to 3 at the five corners (CI run at commit 88a9184; 0 to 2 in scratch runs). The offset is 6 to 19 mV over the corners. Running the VCO deck under the loop deck's simulator settings, and with lo_presc as the buffer's load, moved the curve by under 2 mV, so its cause stayed open until the next note.
 
-**The VCO deck read the ring before its bias had settled (mended).** The offset above came from the VCO deck, not from the loop. Each step of the sweep starts from an operating point with the ring stalled, and it measured cycles 3 to 9, from about 5 to 20 ns after the start. Once the ring runs, the top devices' gate charge moves pbias, which is held only by its diode-connected mirror device against about 2 pF of gate on the four 64/1 um top devices. In a scratch run at tt with vctrl held at 0.785 V (the deck's circuit, 400 ns), pbias averaged 0.9247 V over the deck's window and 0.9379 V from 200 ns on, nbias 0.8542 and 0.8523 V, and the ring ran at 500.6 MHz over the first ten cycles, 490.7 MHz from 21 ns, 489.7 MHz from 41 ns and 489.1 to 489.8 MHz in every 20 ns window after that. That is why the loads and simulator settings tried before did not move the offset: the loop sees the ring only after it has run for microseconds. The model's VCO deck (benches/model_vco.sp) now measures every step from 40 ns after its start, when the remaining error is under 0.1%. At tt the settled curve lies 2.2 to 2.6% below the old one up to 0.95 V and 1.0 to 1.9% below it above that, and the loop's locked vctrl at N = 50 sits 0.27 mV below the curve's level where it sat 10.65 mV above the old curve (scratch runs: `signoff sim signoff/lo_pll.toml lock --corner tt --at n=50` on commit d979090 for the loop, `signoff sim signoff/lo_pll.toml model --corner tt` at commit 8f863ae for the curve). Over the five corners the loop's lock point now lies within 0.81 mV of the curve, and the model meets model_lock at every corner (doc/verification.md). The model's parameter file holds no offset any more, and the lock bench prints curve_offset_mv only as a check. The vco bench measures the same way (settle 0 in benches/vco.sp), so its f(0.5 V) and f(1.1 V) read about 2.5% and 1.5% above the settled ring. The settled ring therefore has more room on vco_low and about 1.5% less on vco_high (566.3 MHz at ss_hot on the bench, against 500). The bench was left as signed off. The settled sweep is costly: the VCO deck took 100 to 399 CPU-s per corner in scratch runs of the model bench, against 36 s at tt and 93 s at ff_cold before, since every one of its 37 to 41 steps now runs 40 ns more, the fastest ones for some 40 ring cycles. With the divider deck this adds about 2 to 5 CPU-minutes per corner to the model bench and to every lock run (measured with the machine shared, where the unchanged pump decks also took 1.4 to 2 times their earlier CPU). A sweep that carries the running ring from step to step, or coarser steps above the ceiling's knee, would cut it, and neither has been tried.
+**The VCO deck read the ring before its bias had settled (mended).** The offset above came from the VCO deck, not from the loop. Each step of the sweep starts from an operating point with the ring stalled, and it measured cycles 3 to 9, from about 5 to 20 ns after the start. Once the ring runs, the top devices' gate charge moves pbias, which is held only by its diode-connected mirror device against about 2 pF of gate on the four 64/1 um top devices. In a scratch run at tt with vctrl held at 0.785 V (the deck's circuit, 400 ns), pbias averaged 0.9247 V over the deck's window and 0.9379 V from 200 ns on, nbias 0.8542 and 0.8523 V, and the ring ran at 500.6 MHz over the first ten cycles, 490.7 MHz from 21 ns, 489.7 MHz from 41 ns and 489.1 to 489.8 MHz in every 20 ns window after that. That is why the loads and simulator settings tried before did not move the offset: the loop sees the ring only after it has run for microseconds. The model's VCO deck (benches/model_vco.sp) now measures every step from 40 ns after its start, when the remaining error is under 0.1%. At tt the settled curve lies 2.2 to 2.6% below the old one up to 0.95 V and 1.0 to 1.9% below it above that, and the loop's locked vctrl at N = 50 sits 0.27 mV below the curve's level where it sat 10.65 mV above the old curve (scratch runs: `signoff sim signoff/lo_pll.toml lock --corner tt --at n=50` on commit d979090 for the loop, `signoff sim signoff/lo_pll.toml model --corner tt` at commit 8f863ae for the curve). Over the five corners the loop's lock point now lies within 0.81 mV of the curve, and the model meets model_lock at every corner (doc/verification.md). The model's parameter file holds no offset any more, and the lock bench prints curve_offset_mv only as a check. The vco bench measures the same way (settle 0 in benches/vco.sp), so its f(0.5 V) and f(1.1 V) read about 2.5% and 1.5% above the settled ring. The settled ring therefore has more room on vco_low and about 1.5% less on vco_high (566.3 MHz at ss_hot on the bench, against 500). The bench was left as signed off. The settled sweep is costly: the VCO deck took 100 to 399 CPU-s per corner in scratch runs of the model bench, against 36 s at tt and 93 s at ff_cold before, since every one of its 37 to 41 steps now runs 40 ns more, the fastest ones for some 40 ring cycles. With the divider deck this adds about 2 to 5 CPU-minutes per corner to the model bench and to every lock run (measured with the machine shared, where the unchanged pump decks also took 1.4 to 2 times their earlier CPU). A sweep that carries the running ring from step to step was tried and not kept: at tt, with the first step settled for 40 ns and every later one for 10 or 20 ns after a 0.05 V step, it took 59 and 70 CPU-s against 111 s, but read 1.5 to 2.5% and 0.4 to 0.7% below the settled curve between 0.6 and 1.0 V, and held the floor up to 0.5 V where the settled curve has left it (242 against 231 MHz at 0.5 V). The bias lags a rising staircase as much as it overshoots from a stalled start, so each step needs the same 40 ns either way. Coarser steps where the curve is flat (below 0.3 V and above the ceiling's knee) would save about a fifth and have not been tried.
 
 **Simulator settings tried against CI's cost.** Each was a scratch run of the lock bench at tt, N = 50, on a copy of the tree with the extracted core, four runs sharing the machine (`signoff sim signoff/lo_pll.toml lock --corner tt --at n=50`). With the deck's settings the run locked at cycle 25 (ripple 1.67 mV, reset pulse 327 ps, 4.62 mW) after 1722 s of analysis. A 100 ps step bound gave the same figures and time, so the 50 ps bound does not set the step. A 200 ps bound ran slower and was stopped. Gear integration ran slower than the trapezoidal rule and was stopped. reltol = 2e-3 cut the CPU for each simulated microsecond by 31% (1055 s to lock at cycle 20), but it left the locked vctrl 3 mV lower, that is, the ring's simulated frequency about 0.7% higher, and the acquisition differed from the second cycle on, while reltol = 5e-4 stayed within 0.7 mV of the deck's run over the 35 cycles it ran before the bench's time-out, 45 minutes then, stopped it, and had not locked by then (lock_cycles at least 26). A setting that moves the VCO by more than the lock test's 0.1% and the lock cycle by 5 is not one to judge the lock rows by, so reltol stays at its default. The same runs show that lock_cycles itself moves with reltol (20, 25 and at least 26 at 2e-3, 1e-3 and 5e-4): the last pulses shrink below 1 ns in a slow tail, where a small error in the phase moves the cycle at which they pass the test. The deck's figures may therefore read a few cycles early, which the margin of the lock rows (at most 62 of 80 cycles) covers; a run at 5e-4 to lock takes about twice the CPU and was not made. The divchain deck under reltol = 2e-3 counted right at every corner for N = 41 and 50, which would not have been enough on its own.
 
