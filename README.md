@@ -82,7 +82,7 @@ The lock bench's two rows are ngspice's own CPU, which each run prints. The othe
     make lock-zero # lock from 0 V after a 5 us reset, N = 50, every corner (lo_preset charging the filter)
     make layout    # the drawn pump core, build/lo_cp.gds, and its netlist with parallel units merged
     make test      # signoff run on every configuration in signoff/, with the tcltest cases
-                   # (lo_pll on every core; the tcltest cases, and lo_pll_powerup then lo_cp, beside it)
+                   # (lo_pll on every core; the tcltest cases, lo_pll_powerup and lo_cp beside it)
     make presc-probe # the prescaler's sampling edge at the VCO ceiling, ss_cold and ff_cold, outside CI
     make crossed   # block benches at eight crossed corners, outside CI (doc/verification.md)
     make datasheet # doc/datasheet.md and its plots from the last whole run in build/signoff

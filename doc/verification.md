@@ -16,7 +16,7 @@ Stimulus and loads that several benches share are written once under spice/ and 
 | vco | lo_bias, lo_vco, lo_lobuf | vctrl from 0 V to vdd in 0.1 V steps | f_low_mhz, f_high_mhz, f_max_mhz, kvco |
 | iq | lo_bias, lo_vco, lo_lobuf | vctrl searched to give 450 MHz in each sample | error_deg |
 | startup | lo_bias, lo_vco, lo_lobuf | vdd ramped from 0 in 1 us; ring released from the alternate stalled state, both polarities, at vctrl = 0 and 0.5 V | bias_ns, vco_ns |
-| divchain | lo_bias, lo_vco, lo_lobuf, lo_presc, the logic, lo_pfd as load | vctrl held at 0 V for 400 ns, ramped to vdd over 1.5 us and held there, N = 41 and 50, under the lock deck's simulator settings | miscount |
+| divchain | lo_bias, lo_vco, lo_lobuf, lo_presc, the logic, lo_pfd's input stage as the load on fb | vctrl held at 0 V for 400 ns, ramped to vdd over 1.5 us and held there, N = 41 and 50, under the lock deck's simulator settings | miscount |
 | model | the blocks of the macro, each alone (scripts/model_bench.sh, a command bench); then the SystemVerilog model in Icarus | pump and filter DC and AC runs, eight mismatch seeds of the pump, the PFD with ref and fb rising together, the VCO in 0.05 V steps under the loop deck's settings, .noise of the pump, filter and VCO bias path; the model from 0.8 V at every N from 40 to 50 | sweep_misses, pn_100k_dbchz; fc, phase and gain margin of the sampled loop at N = 40 and 50 |
 | divider | rtl/lo_divider.sv in Icarus, once (scripts/divider_bench.sh) | benches/lo_divider_tb.sv: behind a behavioural 2/3 prescaler, every P from 0 to 31, all 1024 ordered changes of P at the edges of a division and inside it, 24 resets in mid-count, 200 random changes, each division checked against 32 + P with P taken at its start; benches/lo_divider_reset_tb.sv: every input starts unknown, then reset, P and the clock, with P stepped so that p0q and mod1 both move | failures, unknown_outputs |
 | flow | rtl/lo_divider.sv through the stock OpenROAD flow on sky130hd, once (flow/run.sh, flow/config.mk, flow/constraint.sdc) | fo at 250 MHz, 5% derate, slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty; mod1 and p0q due two VCO periods at the ss_hot ceiling (595 MHz) less 1.0 ns after fo, which the prescaler probe (benches/presc_probe.sp, `make presc-probe`) sets; then the routed design timed at half each corner's VCO ceiling with that corner's nearest Liberty | setup_slack_ns, hold_slack_ns, route_violations, half_ceiling_setup_slack_ns |
@@ -25,7 +25,7 @@ Stimulus and loads that several benches share are written once under spice/ and 
 
 Reference cycle k is the window from half a period before the k-th rising edge of ref_in after release to half a period after it. A cycle is clean when up and dn each pulse exactly once in it and both pulses are under 1 ns. lock_cycles is the first cycle that starts ten clean cycles in a row over which the LO's mean frequency, from its first to its last rising zero crossing, is n x 10 MHz within 0.1%, and vctrl stays at least 0.1 V from both rails. Over those ten cycles, ripple_mv is the peak-to-peak of vctrl, pulse_ps the mean of the shorter pulse of each cycle (the reset pulse), and power_mw the mean supply current times vdd. A run whose vctrl is not at its start level within 10 mV fails, and so does a run with no lock. The lock bench checks 0.8 V at release, which also shows that 100 ns of reset, with lo_preset pulling the filter toward its own level, leaves the start where the row puts it. The lock_zero bench checks 0 V at time 0, since lo_preset moves vctrl during its 5 us of reset.
 
-The deck stops itself. It runs in steps of five reference cycles from cycle 15, runs the lock detector on the tail of the wave after each step (from 12.5 periods before the previous check, so every ten-cycle window that the previous check could not finish is inside it), and ends once the detector has seen ten locked cycles, or after 90 cycles, since a window that starts after cycle 80 cannot meet the lock rows. The figures are then judged once on the whole wave. The loop run uses device bypass, KLU, trtol 14 in place of the 1 that ngspice sets for circuits with XSPICE devices, and a 50 ps step bound, all from spice/loop_options.spice. The divchain deck reads the same file, so the prescaler and the logic are shown to count right under exactly these settings, from the VCO floor to its ceiling, at every corner. The other benches keep the defaults. The deck also writes ngspice's rusage to rusage.txt in its run folder.
+The deck stops itself. It runs in steps of five reference cycles from cycle 15, runs the lock detector on the tail of the wave after each step (from 12.5 periods before the previous check, so every ten-cycle window that the previous check could not finish is inside it), and ends once the detector has seen ten locked cycles, or after 90 cycles, since a window that starts after cycle 80 cannot meet the lock rows. The figures are then judged once on the whole wave. The loop run uses device bypass, KLU, trtol 14 in place of the 1 that ngspice sets for circuits with XSPICE devices, and a 50 ps step bound (20 ps at ff_cold, where the LO buffers' edges are fastest and the Newton solve across them otherwise fails and cuts the step), all from spice/loop_options.spice. The divchain deck reads the same file, so the prescaler and the logic are shown to count right under exactly these settings, from the VCO floor to its ceiling, at every corner. The other benches keep the defaults. The deck also writes ngspice's rusage to rusage.txt in its run folder.
 
 trtol also moves the ring's simulated frequency. The table gives the divchain deck's VCO over its ramp at N = 41 against the same deck at trtol 1, in 100 ns windows over the whole run, from the floor through the ramp to the ceiling (scratch runs of `signoff sim signoff/lo_pll.toml divchain` with the trtol changed; trtol 7 from the CI run at commit 1c83d6b, except tt, a scratch run).
 
