@@ -16,26 +16,31 @@ doc/design.md describes each block and the loop, doc/design_review.rst the revie
 
 ## Results
 
-doc/datasheet.md gives every row of the specification with its least, typical and greatest figure over the corners, the limit and the source of each figure (model, schematic or extracted layout), with the main curves, all from the CI run below (`make datasheet` rebuilds it from a run). The table here is the short form, from the same run: `.ci/run` at commit 2db4613 on a clean clone (2026-12-21), which ran `signoff run` on signoff/lo_pll.toml, signoff/lo_pll_powerup.toml and signoff/lo_cp.toml and ended SIGNOFF PASS for all three. The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it simulates its extracted netlist (capacitance only, parallel units merged by Magic); those rows are marked "extracted". Every other block is simulated from its schematic with estimated wire loads. The divider logic runs in Icarus through d_cosim in every loop run.
+doc/datasheet.md gives every row of the specification with its least, typical and greatest figure over the corners, the limit and the source of each figure (model, schematic or extracted layout), with the main curves, all from the CI run below (`make datasheet` rebuilds it from a run). The table here is the short form, from the same run: `.ci/run` at commit 75ff281 on a clean clone (2026-12-21), which ran `signoff run` on signoff/lo_pll.toml, signoff/lo_pll_powerup.toml and signoff/lo_cp.toml and ended SIGNOFF PASS for all three. The pump core lo_cp is drawn (layout/lo_cp.tcl), and every bench that holds it simulates its extracted netlist (capacitance only, parallel units merged by Magic); those rows are marked "extracted". Every other block is simulated from its schematic with estimated wire loads. The divider logic runs in Icarus through d_cosim in every loop run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| Lock from 0.8 V, N = 40 / 50 (cycles), extracted | at most 80 | 46 / 33 | 38 / 55 | 13 / 62 | 43 / 34 | 36 / 29 |
-| Ripple at lock, N = 40 / 50 (mV), extracted | at most 3 | 1.69 / 1.57 | 1.53 / 1.41 | 1.56 / 1.44 | 1.91 / 2.01 | 2.09 / 2.18 |
-| Power at 450 MHz (mW), extracted | at most 10 | 4.09 | | | | |
+| Lock from 0.8 V, N = 40 / 50 (cycles), extracted | at most 80 | 48 / 31 | 43 / 56 | 12 / 62 | 44 / 35 | 37 / 31 |
+| Ripple at lock, N = 40 / 50 (mV), extracted | at most 3 | 1.57 / 1.66 | 1.26 / 1.28 | 1.67 / 1.31 | 1.77 / 1.88 | 1.84 / 1.84 |
+| Power at 450 MHz (mW), extracted | at most 10 | 4.10 | | | | |
 | Lock from 0 V after a 5 us reset, N = 50 (cycles, project row), extracted | at most 80 | 19 (older tree) | 56 | 61 | 32 (older tree) | 31 (older tree) |
-| Model lock time against the transistor loop, N = 50 (%) | at most 25 | 6.06 | 1.82 | 0.00 | 5.88 | 3.45 |
-| Transistor loop and model, N = 50 (cycles) | | 33, 31 | 55, 56 | 62, 62 | 34, 36 | 29, 30 |
-| The same at N = 40 (%; cycles), not a row | | 4.35; 46, 48 | 21.05; 38, 46 | 46.15; 13, 19 | 2.33; 43, 44 | 2.78; 36, 37 |
-| Model lock time at N = 45, the power run (%, project row) | at most 25 | 11.43 (35, 39 cycles) | | | | |
+| Model lock time against the transistor loop, N = 50 (%) | at most 25 | 0.00 | 1.79 | 0.00 | 0.00 | 3.23 |
+| Transistor loop and model, N = 50 (cycles) | | 31, 31 | 56, 57 | 62, 62 | 35, 35 | 31, 30 |
+| The same at N = 40 (%; cycles), not a row | | 0.00; 48, 48 | 11.63; 43, 48 | 66.67; 12, 20 | 2.27; 44, 43 | 0.00; 37, 37 |
+| Model lock time at N = 45, the power run (%, project row) | at most 25 | 5.41 (37, 39 cycles) | | | | |
 | Model alone, N = 40 to 50: values of N with no lock at N x 10 MHz (project row) | 0 | 0 | 0 | 0 | 0 | 0 |
 | Reference spur (dBc, stretch) | at most -50 | not built (signoff/pending) | | | | |
-| In-band phase noise at 100 kHz, N = 50, estimate (dBc/Hz, stretch) | at most -90 | -75.2 | -73.9 | -74.3 | -76.0 | -76.5 |
-| Sampled loop at N = 40 / 50: phase margin (deg) | | 58.4 / 60.2 | 59.4 / 61.0 | 57.0 / 60.3 | 59.5 / 59.8 | 57.7 / 58.8 |
-| Sampled loop at N = 40 / 50: gain margin (dB) | | 17.3 / 19.4 | 21.7 / 27.4 | 18.8 / 21.7 | 17.0 / 17.8 | 14.1 / 15.5 |
+| In-band phase noise at 100 kHz, N = 45 at the corner's lock level, estimate (dBc/Hz, stretch) | at most -90 | -76.5 | -75.1 | -75.1 | -77.6 | -77.9 |
+| Closed-loop phase noise peak, estimate (dBc/Hz at kHz) | | -75.5 at 200 | -74.7 at 150 | -74.7 at 150 | -75.5 at 251 | -75.8 at 266 |
+| Sampled loop at N = 40 / 50: phase margin (deg) | | 58.4 / 60.3 | 59.4 / 61.1 | 57.3 / 60.2 | 59.2 / 59.8 | 58.0 / 59.0 |
+| Sampled loop at N = 40 / 50: gain margin (dB) | | 17.3 / 19.7 | 21.7 / 27.1 | 18.9 / 21.6 | 16.4 / 18.0 | 14.4 / 15.7 |
+| PFD and pump: gain near zero over Icp (project row) | 0.8 to 1.5 | 1.22 | 1.21 | 1.25 | 1.21 | 1.23 |
+| PFD and pump: offset at zero net charge (ps, project row) | within 20 | -1.07 | -3.65 | -5.22 | -0.18 | -1.33 |
+| PFD and pump: least 10 ps charge step over Icp x 10 ps (project row) | at least 0.8 | 1.08 | 1.14 | 1.10 | 1.17 | 1.01 |
+| PFD and pump: charge with fb 1 ns late / early (fC, project rows) | 80 to 150 | 102.7 / -102.3 | 104.1 / -102.1 | 104.1 / -103.2 | 102.8 / -103.1 | 103.1 / -102.6 |
 | Up/down mismatch, pump core alone (%), extracted | within 3 | -0.14 | -0.14 | -0.13 | -0.18 | -0.17 |
-| Up/down mismatch, 3 sigma of 30 samples (%), extracted | within 6 | -3.74 to 2.98 | | | | |
-| Buffer phase margin (deg), extracted | at least 60 | 83.5 | 84.9 | 83.5 | 83.5 | 81.7 |
+| Up/down mismatch, 3 sigma of 30 samples (%), extracted | within 6 | -2.91 to 3.87 | | | | |
+| Buffer phase margin (deg), extracted | at least 60 | 83.4 | 84.9 | 83.5 | 83.4 | 81.6 |
 | VCO at vctrl = 0.5 V (MHz) | at most 400 | 246.9 | 232.2 | 235.7 | 320.0 | 271.3 |
 | VCO at vctrl = 1.1 V (MHz) | at least 500 | 776.6 | 566.3 | 660.0 | 874.1 | 991.7 |
 | I/Q error, 3 sigma of 30 samples (deg) | within 4 | -1.37 to 1.07 | | | | |
@@ -48,33 +53,35 @@ doc/datasheet.md gives every row of the specification with its least, typical an
 | lo_cp DRC errors (KLayout, Magic), LVS | 0, match | 0, 0, match | | | | |
 | Planted faults (vco_low, divider_pbit; replica_width, missing_via) | caught | all four caught | | | | |
 
-Mismatch runs are at tt only. The ss and ff start-up columns hold the same figures because the temperature sweep (`at = {temp = [-40, 125]}`) sets the temperature of both. vctrl at release is within 2.5 mV of 0.8 V at every corner (0.7976 to 0.8009 V). The lock from 0 V is a project row (signoff/lo_pll_powerup.toml) that CI runs at ss_hot and ss_cold, where N = 50 locks highest above the preset level and settles slowest. Its figures at tt, ff_hot and ff_cold are not from this run: they come from `signoff sim signoff/lo_pll_powerup.toml lock_zero` at those corners, as `make lock-zero` runs it, on the trees of commits ce9c5a8 (tt, ff_hot) and aaaab34 (ff_cold), before the bias start in the lock deck and before the spare LO buffer stages were dropped, and were not run again. The divider logic figures are from its Icarus bench and the stock OpenROAD flow (flow/run.sh), which run once; the half-ceiling figure of the row is the least of the five, at ss_cold.
+Mismatch runs are at tt only. The ss and ff start-up columns hold the same figures because the temperature sweep (`at = {temp = [-40, 125]}`) sets the temperature of both. The lock from 0 V is a project row (signoff/lo_pll_powerup.toml) that CI runs at ss_hot and ss_cold, where N = 50 locks highest above the preset level and settles slowest. Its figures at tt, ff_hot and ff_cold are not from this run: they come from `signoff sim signoff/lo_pll_powerup.toml lock_zero` at those corners, as `make lock-zero` runs it, on the trees of commits ce9c5a8 (tt, ff_hot) and aaaab34 (ff_cold), before the bias start in the lock deck, the spare LO buffer stages' removal, the PFD's new drivers and the pump core's redrawn wiring, and were not run again. The divider logic figures are from its Icarus bench and the stock OpenROAD flow (flow/run.sh), which run once; the half-ceiling figure of the row is the least of the five, at ss_cold. The PFD and pump rows come from the pfd_cp bench (lo_pfd into the extracted core and the filter, vctrl held at the corner's lock level for N = 45, fb offset from -1 to 1 ns).
 
-Every run of the lock bench (scripts/lock_bench.sh) first runs the model's block decks at its corner, then the transistor loop, then the SystemVerilog model (model/) from the loop's own start, and judges both with the same detector (doc/verification.md, "Model against the transistor loop"). The row model_lock reads N = 50, the longer lock at every corner. At N = 40, where ss_cold locks in 13 cycles, the model differs by 6 cycles there (46%) and by 8 at ss_hot (21%); no row reads N = 40. In that run the model's curve was still placed at the loop's own lock point (vco_offset_v, 4.9 to 19.4 mV). That offset was the VCO deck's own: it read the ring before its bias had settled (doc/design_notes.md). The model now takes every parameter from block decks alone, and in scratch runs of the lock bench after the change it met model_lock at every corner (doc/verification.md), figures not yet in the table above. The model bench (scripts/model_bench.sh) runs no loop: it gives the phase noise estimate at each corner's own lock level for N = 45 (the table above holds the CI run's estimate at N = 50 and 0.8 V), with the closed-loop curve, the sampled loop's margins and the model alone at every N from 40 to 50. Since the change it costs more: scratch runs at commit 8f863ae took 277 to 570 CPU-s per corner (ff_cold the most), of which the settled VCO deck took 100 to 399 s and the new divider deck 12 to 24 s, where the VCO deck had taken 36 s at tt and 93 s at ff_cold. The lock bench runs the same two decks, so CI's core-minutes will rise by more than the split below shows. The reference spur came from the model bench's own loop run, over its first ten locked cycles, and is not built now that the bench runs no loop; it stands in signoff/pending with the in-band phase noise, which is printed and unmet. The phase noise is an estimate from .noise, since ngspice has no periodic noise analysis. doc/verification.md has the block benches at eight crossed corners (`make crossed`) and the planted faults.
+Every run of the lock bench (scripts/lock_bench.sh) first runs the model's block decks at its corner, then the transistor loop, then the SystemVerilog model (model/) from the loop's own start, and judges both with the same detector (doc/verification.md, "Model against the transistor loop"). The model takes every parameter from those block decks alone, and its parameter file names the deck and unit of each number: nothing comes from the loop run that it is compared with. Its VCO curve is measured 40 ns into each step, once the ring's bias has settled, and the loop's locked vctrl lies within 0.78 mV of that curve at every corner in this run. The row model_lock reads N = 50, the longer lock at every corner. At N = 40, where ss_cold locks in 12 cycles, the model differs by 8 cycles there (67%) and by 5 at ss_hot (12%); no row reads N = 40. The model bench (scripts/model_bench.sh) runs no loop: it gives the phase noise estimate at each corner's own lock level for N = 45 with the closed-loop curve (plotted in the datasheet), the sampled loop's margins and the model alone at every N from 40 to 50. The reference spur is not built: it is to come from the pump's locked state fed to the model, and it stands in signoff/pending with the in-band phase noise, which is printed and unmet. The phase noise is an estimate from .noise, since ngspice has no periodic noise analysis. doc/verification.md has the block benches at eight crossed corners (`make crossed`) and the planted faults.
 
 ## CI time
 
-CI needs a machine with eight cores: the specification's eleven loop runs alone take about 300 core-minutes. The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME, CI=true) at commit 2db4613 took 4549 s (76 minutes) of wall time and 533 core-minutes of CPU (user and system time of every process it ran, from /usr/bin/time) on this 8-core machine, with nothing else running. The previous CI, at commit 88a9184, took 7653 s and 692 core-minutes. `make signoff` runs lo_pll on every core, and beside it, on two cores of their own, the two lock_zero runs and then lo_cp.
-
-A second `.ci/run` on a clean clone of commit 4ff3cf7, which differs from 2db4613 only in documents, the datasheet generator, a comment and the wording of signoff/pending, ended SIGNOFF PASS for all three configurations in 3836 s (64 minutes) and 461 core-minutes, with the same machine otherwise idle. The loop figures of the two runs are not identical although the circuits and decks are: lock cycles moved by up to 2 (ss_cold, N = 50: 62 and 64; tt, N = 50: 33 and 32), ripple by up to 0.13 mV, model_lock read 0 to 6.9% and model_lock_odd 8.33%, and lock_from_zero 56 and 60 at ss_hot and ss_cold. The cause of this spread from run to run was not looked into; every figure stayed within its row. The split below is from the first run.
+CI needs a machine with eight cores: the specification's eleven loop runs alone take about 280 core-minutes. The whole of CI (`.ci/run` in a clean clone beside shared/, with an empty HOME, CI=true) at commit 75ff281 took 4553 s (76 minutes) of wall time and 577 core-minutes of CPU (user and system time of every process it ran, from /usr/bin/time) on this 8-core machine, with nothing else running. It misses the 60 minutes and about 400 core-minutes aimed for. `make test` runs lo_pll on every core and, beside it from the start, the tcltest cases, the two lock_zero runs and lo_cp.
 
 | Part | Runs | Core-minutes |
 |---|---|---|
-| lock bench: the loop | 11 | 261 |
-| lock bench: its block decks | 11 | 37 |
-| lock_zero | 2 | at least 79 |
-| divchain | 10 | 65 |
+| lock bench: the loop | 11 | 282 |
+| lock bench: its block decks | 11 | 62 |
+| lock_zero | 2 | 90 |
+| divchain | 10 | 38 |
+| model bench | 5 | 24 |
 | startup | 10 | 17 |
 | iq, 30 samples and the five corners | 35 | 15 |
-| model bench | 5 | 13 |
 | vco | 5 | 8 |
-| faults (vco_low at five corners; divider_pbit; replica_width and missing_via on lo_cp) | | 8 |
-| cp, buffer, preset | | 5 |
+| faults (vco_low at five corners; divider_pbit; replica_width and missing_via on lo_cp) | | 7 |
+| cp with its 30 samples, pfd_cp, buffer, preset | | 12 |
 | lo_cp: DRC, LVS, extraction, cp | | 2 |
 | divider bench and OpenROAD flow | 2 | 2 |
-| build, tcltest cases and the rest | | 20 |
+| build, tcltest cases and the rest | | 19 |
 
-The lock bench's two rows are ngspice's own CPU, which each run prints. The other parts come from sampling every process's CPU every 5 s, which started 8 minutes into the run and misses processes shorter than 5 s, so the lock_zero runs, which had run from the start, read low, and the rest is the difference from the total. The loops took 9 to 45 CPU-minutes each (ss_cold at N = 40 the least, ff_cold at N = 40 the most), and their block decks 2 to 5. The run misses the 60 minutes aimed for because of the two ff_cold lock runs: they started first but, sharing eight cores with up to nine other runs, took about an hour of wall time, after which the divchain runs and the faults took the last 15 minutes. ff_cold still takes 2.5 times the Newton iterations per timepoint of tt (doc/design_notes.md, "ff_cold took three times the solver work of tt"). 533 core-minutes on eight cores come to 67 minutes at best, so the 60-minute aim also needs fewer core-minutes, not only better packing.
+The lock bench's two rows are ngspice's own CPU, which each run prints. The other parts come from sampling every process's CPU every 5 s from the start of the run, which misses processes shorter than 5 s, and the rest is the difference from the total. The loops took 9 to 41 CPU-minutes each (ss_cold at N = 40 the least, ff_cold at N = 40 the most), and their block decks 4 to 9.
+
+Against the CI run at commit 2db4613 (4549 s, 533 core-minutes), two cuts took about 37 core-minutes out, each measured on its own (doc/design_notes.md): ff_cold's loop and divchain runs take a 20 ps step bound, set by the deck from its own temperature and supply (0.75 of the CPU on the same window; the two ff_cold loops took 80 core-minutes, on a heavier circuit, where the longer of them alone had taken 45), and the divchain deck loads fb with the detector's input stage alone in place of the whole idle lo_pfd (0.52 of its CPU, 38 core-minutes against 65). The tcltest cases and lo_cp now run beside the sign-off, which saves wall time only. About 80 core-minutes came in with this round's design work: the model's VCO deck now waits 40 ns in each step for the ring's bias to settle, so that the model takes nothing from the loop, which took the lock bench's block decks from 37 to 62 core-minutes and the model bench from 13 to 24; lo_pfd's drivers gained a second stage and matching dummies (116 transistors from 104), and every transistor costs a loop run the same whether it switches or not; and the new pfd_cp bench takes about 5. Under sharing the loop runs stretched: the two ff_cold loops started 11 minutes in, after their block decks, and ended after 61 and 63 minutes, the power run at tt started only at 37 minutes when a slot came free and ended at 67, and the divchain runs, the model bench and the faults took the last 9 minutes.
+
+The largest cut left is the phase detector. An idle lo_pfd takes about a third of every loop run (a window of the lock deck without it took 70 s against 107 s), and lo_pfd's two flip-flops alone hold 60 of its 116 transistors. A leaner detector, and a VCO deck with coarser steps where the curve is flat, are the next steps for the CI time.
 
 ## Use
 

@@ -82,7 +82,7 @@ The VCO's bias path sets the total within 0.11 dB from 10 kHz to 1 MHz at every 
 
 ## Planted faults
 
-Each planted fault is a patch under tests/faults/ that signoff applies to a copy, after which the row named in its [[fault]] entry must fail. The figures are from the CI run at commit 2db4613, where all four were caught, with the same figures as in the CI run at commit 88a9184.
+Each planted fault is a patch under tests/faults/ that signoff applies to a copy, after which the row named in its [[fault]] entry must fail. The figures are from the CI run at commit 75ff281, where all four were caught, with the same figures as in the CI runs at commits 2db4613 and 88a9184 (the redrawn pump core's faults were patched anew and still read them).
 
 | Fault | Slip | Caught by | Figure under the fault |
 |---|---|---|---|
