@@ -92,7 +92,7 @@ $(BUILD)/lo_cp.gds: layout/lo_cp.tcl layout/lo_cp_draw.tcl | $(BUILD)
 
 # its netlist for simulation, parallel units merged; the kit's models scale
 # mismatch by mult, not by the instance's M, so merged devices carry both
-$(BUILD)/lo_cp_extracted.spice: layout/lo_cp_extract.tcl $(BUILD)/lo_cp.gds
+$(BUILD)/lo_cp_extracted.spice: layout/lo_cp_extract.tcl layout/lo_cp_draw.tcl $(BUILD)/lo_cp.gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@grep -q '^.subckt lo_cp vdd vss iref up upb dn dnb out dum$$' $@ || { echo "Magic wrote no netlist for lo_cp"; exit 1; }

@@ -7,17 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build]
 set scratch [file join $build lo_cp_cells]
 source [file join $root layout lo_cp_draw.tcl]
-
-# Magic's load reads a lo_cp.mag from the working folder into the drawn cell,
-# so a stray one stops the build instead of reaching the GDS.
-foreach folder [list [pwd] $scratch] {
-    if {[file exists [file join $folder lo_cp.mag]]} {
-        error "lo_cp: stray [file join $folder lo_cp.mag], remove it"
-    }
-}
-file delete -force $scratch
-file mkdir $scratch
-cd $scratch
+scratch_folder $scratch
 
 # Rows, bottom to top. A device is: name kind w l nf drain gate source bulk,
 # with w per finger. A name ending in /m is drawn mirrored. Dummies have every

@@ -1,4 +1,17 @@
-# Drawing helpers for layout/lo_cp.tcl
+# Drawing helpers for layout/lo_cp.tcl, and the scratch folder of both lo_cp scripts
+
+# Magic's load reads a lo_cp.mag from the working folder into the cell, so a
+# stray one stops the build instead of reaching the GDS or the netlist.
+proc scratch_folder {folder} {
+    foreach place [list [pwd] $folder] {
+        if {[file exists [file join $place lo_cp.mag]]} {
+            error "lo_cp: stray [file join $place lo_cp.mag], remove it"
+        }
+    }
+    file delete -force $folder
+    file mkdir $folder
+    cd $folder
+}
 
 # Coordinates are Magic internal units, 200 to the micron
 proc um {value} {

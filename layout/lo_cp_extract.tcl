@@ -11,14 +11,8 @@ drc off
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build]
 set scratch [file join $build lo_cp_extract]
-foreach folder [list [pwd] $scratch] {
-    if {[file exists [file join $folder lo_cp.mag]]} {
-        error "lo_cp: stray [file join $folder lo_cp.mag], remove it"
-    }
-}
-file delete -force $scratch
-file mkdir $scratch
-cd $scratch
+source [file join $root layout lo_cp_draw.tcl]
+scratch_folder $scratch
 
 gds read [file join $build lo_cp.gds]
 load lo_cp
