@@ -9,8 +9,9 @@ Rows S1 to S3 come from a second reading of the plan and the
 specification, and rows L1 to L5 from runs on the landed design. Rows T1
 to T7 come from a review of the second and third landings with scratch
 runs on a copy, and rows P1 to P4 from a reading of the changed plan that
-followed it; T2 and T3 are still open and have no row yet. Rows T9 to
-T12 come from a layout review of the drawn pump core.
+followed it. Rows T9 to T12 come from a layout review of the drawn pump
+core, and T13 from a reading of the published figures. T2, T3 and T8 (the
+locked-state spur and the supply path) are still open and have no row yet.
 
 .. list-table::
    :header-rows: 1
