@@ -37,13 +37,9 @@ xlobuf vdd 0 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n i_p i_n q_p q_n clk_div lo_
 xpresc vdd 0 clk_div p0q mod1 fo lo_presc
 xdiv vdd 0 fo rst_n p4 p3 p2 p1 p0 mod1 p0q fb lo_divider_ams
 
-* fb's load: the input stage of lo_pfd (XMfb1 and XMfb2, same sizes). The
-* whole detector would sit idle here with no reference, yet its transistors
-* would take almost half of the run's time.
-xfbload_1p fb_b fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
-xfbload_1n fb_b fb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
-xfbload_2p ck_dn fb_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 mult=1 m=1
-xfbload_2n ck_dn fb_b 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 mult=1 m=1
+* fb's load, lo_pfd's input stage
+.include $ROOT/spice/lo_fb_load.spice
+xfbload vdd 0 fb lo_fb_load
 
 * reset, released at trelease
 vrst rstsrc 0 pwl(0 0 {trelease} 0 {trelease + 0.5n} {vdd})

@@ -22,18 +22,17 @@ vclk clk_div 0 pulse(0 {vdd} 5n {tedge} {tedge} {0.5 / fclk - tedge} {1 / fclk})
 xpresc vdd 0 clk_div p0q mod1 fo lo_presc
 xdiv vdd 0 fo rst_n p4 p3 p2 p1 p0 mod1 p0q fb lo_divider_ams
 
-* phase detector as the load on fb, reference held low
-vref refsrc 0 0
-rref refsrc ref_in 50
-xpfd vdd 0 rst_n ref_in fb up upb dn dnb lo_pfd
+* fb's load, lo_pfd's input stage
+.include $ROOT/spice/lo_fb_load.spice
+xfbload vdd 0 fb lo_fb_load
 
 vrst rstsrc 0 pwl(0 0 {trelease} 0 {trelease + 0.5n} {vdd})
 rrst rstsrc rst_n 50
 .include $ROOT/spice/program_bits.spice
 
-* wire loads as in the top level, the pump's lines tied to ground
+* wire loads as in the top level, the detector's and the pump's lines tied to ground
 .include $ROOT/spice/lo_wires.spice
-xwires 0 up upb dn dnb 0 0 0 0 clk_div fo fb mod1 p0q lo_wires
+xwires 0 0 0 0 0 0 0 0 0 clk_div fo fb mod1 p0q lo_wires
 
 .csparam half = {vdd / 2}
 .csparam clock = {fclk}

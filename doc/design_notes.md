@@ -120,7 +120,7 @@ A 20 ps step bound brings ff_cold to 5.4 iterations per timepoint. At first it w
 
 The iterations halve, but the CPU falls to 0.74 and not 0.5, since a fifth more timepoints are taken and each costs its factoring and truncation control. The 20 ps deck took 131 s beside one other deck and 150 s beside three (the machine was shared with other runs as well), so CPU ratios here compare decks started together only. The divchain deck, which proves the prescaler under these settings, counted right at ff_cold with the bound (`signoff sim signoff/lo_pll.toml divchain --corner ff_cold --at n=41,50`, 0 miscounts at both); the other corners run as before. The prescaler probe at ff_cold under the bound (late_ps 1500 and 1650) puts the VCO edge that samples mod1 1.80 ns after fo, inside the 1.745 to 1.854 ns found under 50 ps, so the logic's budget of two VCO periods less 1.0 ns stands. The lock bench at ff_cold with the bound (`signoff sim signoff/lo_pll.toml lock --corner ff_cold --at n=40,50`, on the tree before the pump core's wiring was redrawn) locked in 35 and 29 cycles with 2.25 and 2.21 mV of ripple, against 36 and 29 cycles and 2.09 and 2.18 mV in the CI run at 2db4613, and the model's lock_error_pct read 5.71 and 6.90%. Over the whole run at N = 50 the bound took 1.24 million Newton iterations and 235,899 timepoints against 2.43 million and 198,579 for a run without it on the same tree. Their CPU (1985 and 2052 s) cannot be compared, since the two ran at different times on a machine shared with other runs. Two copies of the deck started together on a quieter machine, over the first 1.1 us at N = 50, took 449 s with the bound and 601 s without it (0.75), with 333,461 against 642,644 iterations. `.options method=gear` took 1.4 times the CPU of the trapezoidal rule at tt (125,220 against 78,314 iterations) and was not taken, and with `bypass=0` the operating point failed altogether. `.options abstol=1e-10` took 0.98 of the CPU at tt and ff_cold on decks started together (the 0.93 first seen came from single runs, whose CPU varied from 0.83 to 1.24 of each other), so it was not taken.
 
-**An idle PFD costs a third of every loop run.** The same 500 ns window at tt, N = 45, with lo_pfd replaced by four resistors that hold up and dn low and upb and dnb high, took 70 s of CPU against 107 s for the deck as it is (decks started together), with 82,863 against 78,314 Newton iterations, 1125 against 1689 circuit equations and 53.6 against 82.5 s of device load. lo_pfd's 104 transistors are 35% of the loop's 294, and they take about that share of each iteration although they switch only twice a reference period while the ring and the prescaler switch on every VCO edge. The cost of a loop run follows the transistor count, busy or idle. A PFD with fewer transistors (its two flip-flops are six-NAND gates with 3-input NANDs, 30 transistors each) is the largest cut of CI time left, and it has not been tried. The divchain deck held the whole of lo_pfd as the load on fb, with no reference, and it now holds only the detector's two input inverters, the same devices at the same sizes: at tt, N = 41, the run took 204 s of analysis against 394 s (runs started together), with 816 against 1429 equations, the same count and fb edges within 102 ps over the 2.1 us (`signoff sim signoff/lo_pll.toml divchain --corner tt --at n=41`, and the same with the deck before the change).
+**An idle PFD costs a third of every loop run.** The same 500 ns window at tt, N = 45, with lo_pfd replaced by four resistors that hold up and dn low and upb and dnb high, took 70 s of CPU against 107 s for the deck as it is (decks started together), with 82,863 against 78,314 Newton iterations, 1125 against 1689 circuit equations and 53.6 against 82.5 s of device load. lo_pfd's 104 transistors are 35% of the loop's 294, and they take about that share of each iteration although they switch only twice a reference period while the ring and the prescaler switch on every VCO edge. The cost of a loop run follows the transistor count, busy or idle. A PFD with fewer transistors (its two flip-flops are six-NAND gates with 3-input NANDs, 30 transistors each) is the largest cut of CI time left, and it has not been tried. The divchain deck held the whole of lo_pfd as the load on fb, with no reference, and it now holds only the detector's two input inverters, the same devices at the same sizes: at tt, N = 41, the run took 204 s of analysis against 394 s (runs started together), with 816 against 1429 equations, the same count and fb edges within 102 ps over the 2.1 us (`signoff sim signoff/lo_pll.toml divchain --corner tt --at n=41`, and the same with the deck before the change). The model's divider deck, which runs in every lock and model run, held the whole detector the same way. Both decks now take the input stage from spice/lo_fb_load.spice: the divider deck's delay at tt and ss_cold stayed within 0.1 ps (823.5 and 1475.6 ps) at a third of its CPU (5 against 16 s, scratch runs with signoff's headers), and the divchain deck at tt, N = 41, wrote the same fb edges as in the CI run at commit 75ff281.
 
 **The incremental lock check saved less than expected.** The lock deck's stopping check used to write and reread the whole wave every five reference cycles, which a scratch measurement had put at about 5% of a run. It now reads only the wave from 12.5 reference periods before the previous check, since any ten-cycle window that the previous check could not finish lies inside that tail. The tail's first cycle can be cut, which can hide a stray PFD pulse, so the check counts only cycles that start half a period after the tail's first sample (a tcltest case shows a false lock without this guard). On the saved waves of two lock runs the checks took 9.7 against 16.6 CPU-s at tt, N = 45 (7 checks), and 18.4 against 49.7 CPU-s at ss_cold, N = 50 (13 checks), with the same flag at every check, so the saving is 0.5 to 1.5% of a run and not 5%. It is kept, because its cost no longer grows with the length of the run. Both decks took the same 156,952 timepoints at tt, N = 45, and wrote the same wave.
 
