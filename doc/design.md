@@ -276,7 +276,7 @@ The model bench (scripts/model_bench.sh, a command bench of signoff/lo_pll.toml)
 | filter | benches/model_filter.sp, AC of lo_lpf | R1, C1, C2, fitted to the impedance |
 | PFD | benches/model_pfd.sp, lo_pfd driving the extracted pump | the reset pulse (up and dn both high with ref and fb rising together) |
 | VCO | benches/model_vco.sp, lo_vco with lo_bias and lo_lobuf under the loop deck's simulator settings | f(vctrl) from 0 V to vdd in 0.05 V steps, each measured 40 ns after its start |
-| divider | benches/model_divider.sp, lo_presc and the divider logic clocked at 450 MHz, the PFD as the load | divider_delay_s, clk_div to fb |
+| divider | benches/model_divider.sp, lo_presc and the divider logic clocked at 450 MHz, the PFD's input stage as the load on fb | divider_delay_s, clk_div to fb |
 | noise | benches/model_noise.sp, without KLU, at the lock level of N = 45 on the VCO step's curve | current noise of the pump with both sources in out, voltage noise of the filter and of the VCO's bias path referred to vctrl |
 
 The model bench runs the VCO step first and reads the control voltage at which its curve reaches 450 MHz, and the noise deck then runs at that level, where Kvco is taken too. The lock bench (scripts/lock_bench.sh) runs the same block decks except the noise deck, then the transistor loop, then the model from the loop's own vctrl at release, and lock_error_pct is the difference of the two lock times, in cycles from the same detector, over the transistor loop's. It also prints curve_offset_mv, the loop's locked vctrl less the level at which the VCO deck's curve reaches the same frequency, which checks the VCO deck against the loop and enters nothing. The reference spur is the model's VCO fed with the transistor loop's ripple: the component of vctrl at 10 MHz over its ten locked cycles, after the drift is taken out, times Kvco at the lock point gives the FM index beta, and the spur is beta / 2. The phase noise at 100 kHz adds the pump's noise (its current noise density times the reset pulse over the reference period, referred to the input by 2 pi / Icp and multiplied by N), the filter's and the VCO's (both at vctrl, times Kvco / fm), each shaped by the continuous loop at 100 kHz (scripts/loop.tcl). The bench writes the same sum from 10 kHz to 10 MHz, with its three parts, to noise_closed.txt and prints the peak of the total and its offset (pn_peak_dbchz, pn_peak_khz). The continuous loop gain holds only well below fref / 2, so the curve's top decade is rough. ngspice has no periodic noise analysis, so this is an estimate. It leaves out the ring transistors' own jitter and the reference's noise.
