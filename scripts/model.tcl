@@ -363,18 +363,29 @@ proc model::level {work} {
     puts [format "%.4f" [lindex [model::lockPoint $volts $freqs [expr {$n * $fref}]] 0]]
 }
 
+# The noise decks' density tables, as {columns name} pairs: pump, filter, VCO
+proc model::noiseTables {work} {
+    return [list \
+        [wave::load $work/noise/noise_cp.txt] sdens_a2hz \
+        [wave::load $work/noise/noise_filter.txt] sdens_v2hz \
+        [wave::load $work/noise/noise_vco.txt] sdens_v2hz]
+}
+
+# Closed-loop phase noise and its parts at offset f, as loop::phase_noise gives them
+proc model::noiseAt {tables icp kvco n r1 c1 c2 reset f} {
+    variable fref
+    set densities [lmap {columns name} $tables {model::density $columns $name $f}]
+    return [loop::phase_noise $icp $kvco $n $r1 $c1 $c2 $fref $reset {*}$densities $f]
+}
+
 # Closed-loop phase noise and its parts from the noise decks' densities, on a
 # log grid from curveFrom to curveTo (or the end of the decks' sweep).
 # Returns {f total pump filter vco} rows in dBc/Hz and writes them to path.
 proc model::noiseCurve {work icp kvco n r1 c1 c2 reset path} {
-    variable fref
     variable curveFrom
     variable curveTo
     variable curvePerDecade
-    set tables [list \
-        [wave::load $work/noise/noise_cp.txt] sdens_a2hz \
-        [wave::load $work/noise/noise_filter.txt] sdens_v2hz \
-        [wave::load $work/noise/noise_vco.txt] sdens_v2hz]
+    set tables [model::noiseTables $work]
     set top $curveTo
     foreach {columns name} $tables {
         set top [expr {min($top, [lindex [wave::column $columns freq_hz] end])}]
@@ -386,8 +397,7 @@ proc model::noiseCurve {work icp kvco n r1 c1 c2 reset path} {
     puts $channel "freq_hz total_dbchz pump_dbchz filter_dbchz vco_dbchz"
     for {set index 0} {$index <= $points} {incr index} {
         set f [expr {$index == $points ? $top : $curveFrom * 10 ** (double($index) / $curvePerDecade)}]
-        set densities [lmap {columns name} $tables {model::density $columns $name $f}]
-        set noise [loop::phase_noise $icp $kvco $n $r1 $c1 $c2 $fref $reset {*}$densities $f]
+        set noise [model::noiseAt $tables $icp $kvco $n $r1 $c1 $c2 $reset $f]
         set row [list $f [dict get $noise total] [dict get $noise pump] [dict get $noise filter] [dict get $noise vco]]
         puts $channel [format "%.6g %.3f %.3f %.3f %.3f" {*}$row]
         lappend rows $row
@@ -422,10 +432,7 @@ proc model::figures {work vdd} {
     }
     set icp [model::pumpCurrent $levels $up $down $vlock]
     set curve [model::noiseCurve $work $icp $kvco $noiseN $r1 $c1 $c2 $reset [file join $work noise_closed.txt]]
-    set densities [lmap {name column} {noise_cp sdens_a2hz noise_filter sdens_v2hz noise_vco sdens_v2hz} {
-        model::density [wave::load $work/noise/$name.txt] $column $noiseOffset
-    }]
-    set noise [loop::phase_noise $icp $kvco $noiseN $r1 $c1 $c2 $fref $reset {*}$densities $noiseOffset]
+    set noise [model::noiseAt [model::noiseTables $work] $icp $kvco $noiseN $r1 $c1 $c2 $reset $noiseOffset]
     set peak [lindex [lsort -real -index 1 -decreasing $curve] 0]
 
     puts [format "noise_vlock_v = %.4f" $vlock]
