@@ -17,24 +17,20 @@ proc pfd::table {columns} {
     if {[llength $offsets] < 5} {
         error "pfd: the charge table has fewer than five offsets"
     }
-    set previous {}
-    foreach offset $offsets {
-        if {$previous ne "" && $offset <= $previous} {
-            error "pfd: offsets are not increasing at $offset s"
-        }
-        set previous $offset
+    set unsorted [wave::unsorted $offsets]
+    if {$unsorted ne ""} {
+        error "pfd: offsets are not increasing at $unsorted s"
     }
     return [list $offsets $charges]
 }
 
 # Charge at one offset of the table
 proc pfd::at {offsets charges target} {
-    foreach offset $offsets charge $charges {
-        if {abs($offset - $target) < 1e-13} {
-            return $charge
-        }
+    set charge [wave::at $offsets $charges $target 1e-13]
+    if {$charge eq ""} {
+        error "pfd: no offset at $target s"
     }
-    error "pfd: no offset at $target s"
+    return $charge
 }
 
 # Pump current from the outer steps, where the wider pulse runs at full

@@ -15,27 +15,25 @@ proc vco::curve {columns} {
     if {[llength $volts] < 2} {
         error "vco: the curve has fewer than two steps"
     }
-    set previous {}
     foreach v $volts f $freqs {
         if {$f <= 0.0} {
             error "vco: no oscillation measured at vctrl = $v V"
         }
-        if {$previous ne "" && $v <= $previous} {
-            error "vco: control voltages are not increasing at $v V"
-        }
-        set previous $v
+    }
+    set unsorted [wave::unsorted $volts]
+    if {$unsorted ne ""} {
+        error "vco: control voltages are not increasing at $unsorted V"
     }
     return [list $volts $freqs]
 }
 
 # Value of a column at one control voltage of the sweep grid
 proc vco::at {volts values target} {
-    foreach v $volts value $values {
-        if {abs($v - $target) < 1e-4} {
-            return $value
-        }
+    set value [wave::at $volts $values $target 1e-4]
+    if {$value eq ""} {
+        error "vco: no step at vctrl = $target V"
     }
-    error "vco: no step at vctrl = $target V"
+    return $value
 }
 
 # Control voltage where the curve first rises through level, interpolated

@@ -87,3 +87,25 @@ proc wave::difference {first second} {
     }
     return $result
 }
+
+# First key that does not rise above the one before it, or "" for a sorted list
+proc wave::unsorted {keys} {
+    set previous {}
+    foreach key $keys {
+        if {$previous ne "" && $key <= $previous} {
+            return $key
+        }
+        set previous $key
+    }
+    return ""
+}
+
+# Value at the key within tolerance of target, or "" where there is none
+proc wave::at {keys values target tolerance} {
+    foreach key $keys value $values {
+        if {abs($key - $target) < $tolerance} {
+            return $value
+        }
+    }
+    return ""
+}
